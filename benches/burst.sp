@@ -1,0 +1,36 @@
+lahra four-symbol burst
+.include benches/lmatch.spice
+.include build/netlist/lahra_rx.spice
+
+.param level_dbm = {pin_dbm}
+.param pin_w = {1e-3*pwr(10, level_dbm/10)}
+.param amp = {2*sqrt(2*50*pin_w)}
+.param fc = 433.92e6
+.param edge = 100n
+vdd vdd 0 {vdd}
+vlogic vlogic 0 {vlogic}
+
+* pattern 1101, symbols of 50 us from 20 us
+venv env 0 pwl(0 0 20u 0 {20u+edge} 1 60u 1 {60u+edge} 0
++ 70u 0 {70u+edge} 1 110u 1 {110u+edge} 0
++ 120u 0 {120u+edge} 1 130u 1 {130u+edge} 0
++ 170u 0 {170u+edge} 1 210u 1 {210u+edge} 0)
+brf srcv 0 v = {amp}*v(env)*sin(2*pi*{fc}*time)
+rsrc srcv src 50
+xmatch src rfin 0 lahra_lmatch
+xdut rfin rx_clk rx_data vdd vlogic 0 lahra_rx
+xflop rx_clk rx_data 0 0 vlogic vlogic q sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+save env xdut.xdec.cmp xdut.clk_lv xdut.data_lv rx_clk rx_data xdut.op xdut.on
+tran 1n 235u 0 0.12n
+set wr_singlescale
+set wr_vecnames
+wrdata burst.dat v(env) v(xdut.xdec.cmp) v(xdut.clk_lv) v(xdut.data_lv) v(rx_clk) v(rx_data)
+let dpeak = v(xdut.op) - v(xdut.on)
+meas tran vpeak max dpeak from=20u to=60u
+let peak_mv = vpeak*1e3
+echo "detector_peak_mv = $&peak_mv"
+.endc
+.end

@@ -1,0 +1,62 @@
+lahra supply start-up
+.include benches/lmatch.spice
+.include build/netlist/lahra_rx.spice
+
+vdd vdd 0 pwl(0 0 100u {vdd})
+vlogic vlogic 0 {vlogic}
+vsrc srcv 0 0
+rsrc srcv src 50
+xmatch src rfin 0 lahra_lmatch
+xdut rfin rx_clk rx_data vdd vlogic 0 lahra_rx
+xflop rx_clk rx_data 0 0 vlogic vlogic q sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+save vdd xdut.vout xdut.xdec.cmp xdut.xbias.vcb xdut.vbias
+tran 10u 20m 0 10u uic
+meas tran vfinal avg v(xdut.vout) from=19m to=20m
+meas tran vlate avg v(xdut.vout) from=18m to=19m
+meas tran vsup find v(vdd) at=20m
+meas tran vcbfinal find v(xdut.xbias.vcb) at=20m
+let drift_mv = abs(vfinal - vlate)*1e3
+echo "vout_drift_mv = $&drift_mv"
+let band = 3m
+let vhigh = vfinal + band
+let vlow = vfinal - band
+let half = vsup/2
+let tcmp = 0
+let tup = 0
+let tdown = 0
+meas tran tcmp when v(xdut.xdec.cmp)=$&half fall=last
+meas tran tup when v(xdut.vout)=$&vhigh cross=last
+meas tran tdown when v(xdut.vout)=$&vlow cross=last
+meas tran cmpend find v(xdut.xdec.cmp) at=20m
+let settle = tcmp
+if tup > settle
+  let settle = tup
+end
+if tdown > settle
+  let settle = tdown
+end
+let settle_ms = settle*1e3
+if drift_mv > 1
+  let settle_ms = 20
+end
+if cmpend > half
+  let settle_ms = 20
+end
+* a charge pump at either rail has lost regulation, even with vout still
+let margin = 50m
+if vcbfinal < margin
+  let settle_ms = 20
+end
+if vcbfinal > vsup - margin
+  let settle_ms = 20
+end
+let vcb_mv = vcbfinal*1e3
+echo "vcb_settled_mv = $&vcb_mv"
+echo "settle_ms = $&settle_ms"
+let vout_mv = vfinal*1e3
+echo "vout_settled_mv = $&vout_mv"
+.endc
+.end
