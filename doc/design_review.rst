@@ -74,7 +74,7 @@ First review
      - serious
      - The tail and pair run out of headroom at the slow corners, since the pfet_01v8_lvt threshold rises at sf and at 0 C.
      - Headroom budget of 4 Vt for tail and pair at tt, ss_cold and sf_cold, a low vout, well bias allowed.
-     - idle bench prints tail_vsd_mv, pair_vsd_out_mv and pair_vsd_fb_mv at every corner. burst and noise at sf_cold.
+     - idle bench prints tail_vsd_mv, pair_vsd_out_mv and pair_vsd_fb_mv at every corner. burst and noise at sf_cold. Held at tt (tail 205 mV, pair 130 mV), missed at sf_cold (tail 37 mV) and ss_cold (tail 67 mV), listed.
 
 Second review
 -------------
@@ -89,7 +89,7 @@ Second review
      - state
    * - S-1
      - With the inputs at 0 V the pair's source node sits one Vsg up, which is low at the fast-PMOS corners, while the NMOS mirror holds vfb one Vgs up, which is high at the slow-NMOS corners. At fs_cold and ff_hot the pair runs out of drain headroom and the 5-transistor amplifier cannot place vout at the replica's trip.
-     - Operating point of amplifier and bias at each corner (the idle bench prints tail_vsd_mv, pair_vsd_out_mv and pair_vsd_fb_mv). At fs_cold the first cut had vfb at 0.295 V against a tail node at 0.313 V, the trim at zero and vout stuck at its untrimmed level.
+     - Operating point of amplifier and bias at each corner (the idle bench prints tail_vsd_mv, pair_vsd_out_mv and pair_vsd_fb_mv). At fs_cold the pair has 18 mV of drain headroom on the vout side and 16 mV on the vfb side, the charge pump sits at its lower rail and vout stays at its untrimmed level (schematic, full signoff run).
      - Held. Still open and listed in signoff/pending. A folded pair or an adaptive well bias is the candidate fix. The idle bench prints the headroom at all five corners, fs_cold and ff_hot included.
    * - S-2
      - The data buffer's inverter trip moves with the NMOS to PMOS skew, and with low passives at sf_cold or high passives at fs_cold the decision time leaves the 17 to 35 us window.
@@ -97,7 +97,7 @@ Second review
      - Still open and listed. A decision against a fixed fraction of vdd is the candidate fix.
    * - S-3
      - The native diodes' resistance spread does not allow OCVS at ff_hot, a 3 us output fall at the cold corners and the noise limit together.
-     - ocvs at the five corners, a scratch transient of the detector fall after a -45 dBm pulse (81 us at ss_cold, over 100 us at fs_cold, doc/failure-detector-fall.rst), and the noise bench.
+     - ocvs at the five corners, a scratch transient of the detector fall after a -45 dBm pulse (81 us at ss_cold, over 100 us at fs_cold, doc/failure-detector-fall.rst), and the noise bench (210 uV at tt, 539 uV at fs_cold).
      - Held. Still open and listed. The diode spread at L 0.9 um is about 250x, wider than the 40x assumed.
    * - S-4
      - The asymmetric servo rectifies noise, so vout settles below the replica's trip and the threshold falls, which neither a noiseless transient nor a model of missed pulses sees.

@@ -45,22 +45,19 @@ flat in the shunt inductance, which can lie anywhere above about
 Results
 -------
 
-Sensitivity from ``benches/ocvs.sp`` at -60 dBm, with 0.2 pF from each
-detector output to ground in place of the amplifier:
+Sensitivity from ``benches/ocvs.sp`` at -60 dBm with the amplifier and its bias connected, from the schematic, in the full ``signoff run`` of this design:
 
-=========  ==============  ========================
-corner     OCVS (mV/nW)    run length, CPU time
-=========  ==============  ========================
-ff_hot     0.733           150 us, 115 s
-sf_cold    0.802           150 us, 108 s
-tt         1.437           150 us, 98 s
-ss_cold    0.900           350 us, 248 s
-fs_cold    2.64, rising    700 us, 483 s
-=========  ==============  ========================
+=========  ==============
+corner     OCVS (mV/nW)
+=========  ==============
+tt         1.44
+ss_cold    0.90
+ff_hot     0.73
+sf_cold    0.80
+fs_cold    not settled
+=========  ==============
 
-At fs_cold the output had not settled after 700 us (1.2 % drift over
-the last quarter of the run), so the bench runs for 900 us. ff_hot is
-the worst corner, with about 5 % margin on 0.7 mV/nW.
+At fs_cold the detector output is still rising at the end of the 400 us run, so the bench fails there. During tuning, with 0.2 pF in place of the amplifier, fs_cold reached 2.64 mV/nW and was still rising after 700 us. ff_hot is the worst corner, with about 5 % margin on 0.7 mV/nW.
 
 The bottom-plate capacitance of the coupling capacitors is an estimate
 (12 % of each capacitor) and sets a large part of the tuning, so the

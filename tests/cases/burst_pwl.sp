@@ -1,4 +1,4 @@
-pwl burst in the format of the burst bench's wrdata
+writes burst_pwl.dat, a pwl burst in the burst bench's wrdata format (ngspice -b tests/cases/burst_pwl.sp from the project root)
 
 v_env env 0 pwl(0.0000u 0 9.9500u 0 10.0500u 1 49.9500u 1 50.0500u 0 59.9500u 0 60.0500u 1 99.9500u 1 100.0500u 0 109.9500u 0 110.0500u 1 119.9500u 1 120.0500u 0 159.9500u 0 160.0500u 1 199.9500u 1 200.0500u 0 230.0000u 0)
 v_cmp cmp 0 pwl(0.0000u 0 10.9750u 0 11.0250u 0.6 51.9750u 0.6 52.0250u 0 61.4750u 0 61.5250u 0.6 100.9750u 0.6 101.0250u 0 110.7750u 0 110.8250u 0.6 122.9750u 0.6 123.0250u 0 161.1750u 0 161.2250u 0.6 201.4750u 0.6 201.5250u 0 230.0000u 0)

@@ -30,7 +30,27 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (xschem netlists with estimated wire loads, no layout yet), made by `signoff run signoff/lahra.toml` on this commit's circuits. Nothing is extracted and nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
+|---|---|---|---|---|---|---|---|
+| burst_tt, symbols at -48 dBm | 4 | 4 | | | | | met |
+| burst, symbols at -45 dBm | 4 | 0 | 0 | 4 | 0 | 0 | pending |
+| burst_clean, stray clock edges at -45 dBm | 0 | 1 | 0 | 0 | 1 | 0 | pending |
+| ocvs, mV/nW at -60 dBm | >= 0.7 | 1.44 | 0.90 | 0.73 | 0.80 | not settled | pending |
+| noise, uV rms | <= 200 | 210 | 310 | 152 | 206 | 539 | pending |
+| offset, mean + 3 sigma over 30 seeds, mV | within 8 | 6.78 | | | | | met |
+| offset_minimum (project), mV | >= 1.1 | 2.55 | | | | | met |
+| offset_corners (project), no mismatch, mV | 1.1 to 8 | 3.87 | 2.85 | 1.93 | 3.04 | comparator high | pending |
+| startup, ms | <= 10 | 1.3 | 7.6 | 9.3 | 5.2 | not settled | pending |
+| servo_stability, degrees | >= 45 | 89.5 | 88.3 | no crossing | 86.9 | no crossing | pending |
+| idle_power, nW | <= 150 | 74.6 | | | | | met |
+| idle_power_stretch, nW | <= 80 | 74.6 | | | | | met (stretch) |
+| idle_power_corners (project), nW | <= 200 | 74.6 | 46.4 | 121.2 | 34.4 | 69.9 | met |
+| sensitivity, model_agreement | | | | | | | pending, no model yet |
+| logic_bench, flow_setup, flow_hold, flow_violations | | | | | | | pending, no correlator yet |
+
+Further figures of the same run at tt: tail current 80 nA, tail Vsd 205 mV, pair Vsd 133 mV (vout side) and 130 mV (vfb side). The -48 dBm burst at tt gives comparator pulses of at least 46.1 us for a one and at most 16.8 us for a zero, a decision time of 21.0 to 21.6 us, setup 18.8 us and hold 1.12 us at the flop, shifter delay 0.094 us and shifter edges of 0.16 ns. The servo crosses over at 184 Hz with a weak-direction slew of 0.56 mV/ms on C_B. The planted fault tests/faults/replica_skew_reversed.patch is caught by offset_minimum.
 
 ## Tools
 
@@ -59,4 +79,14 @@ The project needs, on the PATH: xschem, ngspice, GNU make, python3 (numpy, scipy
 
 ## Run times
 
-RUN_TIMES
+Measured in the same run, each a single-threaded ngspice run at tt with eight runs sharing eight cores, so the wall time of one run is close to its CPU time:
+
+| bench | time of one run at tt |
+|---|---|
+| burst (235 us at 0.12 ns steps, about 2.1 million points) | 1224 s |
+| ocvs (400 us) | 924 s |
+| startup (20 ms) | 2 s |
+| noise, idle, servo | 1 s each |
+| offset (one of 30 seeds) | under 1 s |
+
+The whole `signoff run` took 34 minutes on eight cores, bounded by the burst and the slowest ocvs corners. `.ci/run` prints its own wall time as its last line.
