@@ -1,7 +1,7 @@
 Design review
 =============
 
-The receiver plan was reviewed by reading before any circuit existed. Each finding below names the failing case, its severity, the fix taken into the plan, and the bench or run that now covers it, with its state after the first transistor-level landing. A second set of cases (S-1 to S-4) was found later by reading the plan and the specification, with no simulation, and was then checked against the first circuit.
+The findings below come from a review of the receiver plan by reading, before any circuit existed. Each names the failing case, its severity, the fix taken into the plan, and the bench or run that now covers it, with its state after the first transistor-level landing. A second set of cases (S-1 to S-4) was found later by reading the plan and the specification, with no simulation, and was then checked against the first circuit.
 
 First review
 ------------

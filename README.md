@@ -89,4 +89,4 @@ Measured in the same run, each a single-threaded ngspice run at tt with eight ru
 | noise, idle, servo | 1 s each |
 | offset (one of 30 seeds) | under 1 s |
 
-The whole `signoff run` took 34 minutes on eight cores, bounded by the burst and the slowest ocvs corners. `.ci/run` prints its own wall time as its last line.
+The whole `signoff run` took 34 minutes on eight cores, bounded by the burst and the slowest ocvs corners. `.ci/run` prints its own wall time as its last line. Its run in a fresh clone with an empty HOME took 2038 s (34 minutes) and ended with SIGNOFF OPEN.
