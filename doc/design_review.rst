@@ -104,7 +104,119 @@ Second review
      - None yet. The first circuit's strong side is about 4 nA and its weak side about 12 pA at tt, a ratio near 300.
      - Not built yet (the model). The cap on the ratio is still open. Both are listed.
 
+Review of the first circuit
+---------------------------
+
+The first transistor-level receiver was read together with its full run at the five corners, and its candidate repairs were probed with single-device DC and AC sweeps of the kit's models. These cases led to the revised plan in doc/architecture.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 24 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R-1
+     - serious
+     - A diode-connected native (W 0.42, L 0.9) has a zero-bias resistance of 183 kOhm at ff_hot, 257 k at sf_cold, 1.0 M at tt, 14 M at ss_cold and 44 M at fs_cold. OCVS at ff_hot needs about 190 k, and the burst at the cold corners needs a few us of output time constant.
+     - Each native's gate is coupled to its anode and biased from a line, and the chains sit on a reference line vdet driven by a native follower, so R0 is set by a reference current.
+     - ocvs and burst at every corner, the -20 dBm burst (make target), and the start-up bench with the gates' settling.
+   * - R-2
+     - serious
+     - With the inputs at 0 V the pair's source sits one Vsg up and vfb one Vgs up, which leaves no room at fs_cold and a 37 mV tail at sf_cold.
+     - The amplifier's inputs are AC-coupled and biased on vcm, which a replica of one amplifier half places about 120 mV below vdd at the tail.
+     - idle prints tail and pair vsd at every corner; servo_stability and startup at every corner.
+   * - R-3
+     - serious
+     - The reset switch's current spreads 25 to 42 times over the corners against 15 allowed, and an inverter's trip spreads the decision time 3.9 times against a 2.06 window.
+     - Decision against a mid-supply level by a differential stage, a latch that closes at the pulse end, a reset sized for the cold corners.
+     - burst decision, setup and hold figures at every corner; the decoder bench at the crossings.
+   * - R-4
+     - serious
+     - Of 210 uV at tt, about 174 uV is the amplifier's and 124 uV the detector's.
+     - Tail raised to 130 nA, detector output capacitance set for its kT/C share.
+     - noise at every corner, idle_power at tt.
+   * - R-5
+     - moderate
+     - A strong-to-weak ratio near 330 settles vout about 2.75 noise sigma below the replica's trip.
+     - Carried in the model's threshold budget; the ratio stays.
+     - The model is not built yet and is listed in signoff/pending.
+
+Review of the revised plan
+--------------------------
+
+One reviewer, given only the specification and doc/architecture.rst, worked cases through the plan with small ngspice probes of the kit's devices at the five corners. The plan was changed as its section "Changes after review" says. The decoder's vbias input, added after the first review, was part of the reviewed port table and drew no finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 24 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - A-1
+     - serious
+     - An off start switch holds no node. Its drain junction leaks more than its channel conducts, so at the operating point (gmin 1e-15) the detector's gates sit 23 mV (ff_hot) to 269 mV (fs_cold) below vg, which makes R0 8 M at tt and 1.09 G at fs_cold, and the amplifier's inputs sit up to 293 mV below vcm (pair vsd 8 mV at fs_cold).
+     - Symmetric bias elements (back-to-back PMOS in a well on the line) with a reference-set current of a few pA; larger coupling capacitors.
+     - idle and burst start from the operating point with gmin 1e-15, so a held node's real level is in every row; the start-up bench shows it settling.
+   * - A-2
+     - serious
+     - A strong carrier drives a coupled gate below 0 V, the switch conducts one way only, and the gate's DC rises by 121 mV at ff_hot after a 10 us pulse with 0.5 V on the anode, still 75 mV up after 10 ms.
+     - The symmetric element conducts alike in both directions, so it does not rectify the carrier.
+     - -20 dBm burst at tt and at the slowest-detector corner (make target, results in doc/).
+   * - A-3
+     - serious
+     - A minimum lvt switch with 0.15 to 0.24 V of drive settles an amplifier input in 1.5 s and a detector gate in 24 ms at fs_cold, far beyond the start window.
+     - Complementary start switches sized for fs_cold, and the start window set from the slowest settling.
+     - startup at every corner.
+   * - A-4
+     - serious
+     - Each output reaches vdet through six diodes, so the time constant is about 2 x 6 R0 C_out. With the plan's R0 the fall from a -45 dBm peak to 3 mV takes 8.7 us at tt and 10.5 us at ff_hot, against 3 us.
+     - R0 of 150 to 300 kOhm and at most 0.5 pF on each output (smaller pair and coupling capacitor); OCVS rechecked after the match is retuned.
+     - burst pulse widths at every corner; ocvs at every corner; the detector's fall bench.
+   * - A-5
+     - moderate
+     - R0 = Vt / I_sat underestimates R0 by 2.0 to 2.3 times (626 kOhm at tt where 277 k was planned).
+     - Sizing from the simulated conductance at zero drain-source voltage.
+     - The detector's R0 bench at every corner.
+   * - A-6
+     - serious
+     - A pfet_01v8_lvt or nfet_01v8_lvt comparison stage has no headroom at a 275 mV decision level at 0.55 V (its input would need 42 mV or 448 mV).
+     - A native input pair with an NMOS sink, or a decision level near the rail that suits the pair.
+     - burst decision times at every corner; the decoder bench at the crossings.
+   * - A-7
+     - moderate
+     - A reset that only brings the RC below the decision level leaves up to 0.45 of vdd, after which a 20 % pulse decodes as a one in 2 to 3 us.
+     - Reset to within 50 mV of vss inside the gap left by the detector fall.
+     - burst symbols_ok (a one is followed by a zero); the decoder bench prints the residual.
+   * - A-8
+     - moderate
+     - At sf_cold (vcm 18 mV) an amplifier input goes below 0 V in a strong burst and its switch clamps it, leaving 44.6 mV of differential offset 100 ms after a burst with 0.3 V on each output.
+     - The symmetric element and a vcm floor of about 100 mV.
+     - -20 dBm burst (make target).
+   * - A-9
+     - moderate
+     - A 101-device receiver probe takes 25 CPU-min per corner for 235 us at a 100 ps step limit, so five corners alone cost 105 to 125 CPU-min.
+     - Step limit about 0.1 ns, a short lead-in, one corner a job, nodes saved sparingly.
+     - CPU time of each bench and the CI wall time in the README.
+   * - A-10
+     - minor
+     - A tail replica 100 mV below vdd gives 3.4 Vt at 70 C, and at sf_cold the sink under vcm cannot hold 18 mV (vcm settles at 40 mV with the tail at 86 mV).
+     - Replica offset about 120 mV and forward well bias of the pair where vcm would fall under 100 mV.
+     - idle prints tail and pair vsd at every corner.
+   * - A-11
+     - minor
+     - Two stacked pfet_01v8 in one well on vdd make 0.60 to 0.73 of vdd, not 0.5, and carry 1 fA to 0.45 pA at W 0.42, L 20.
+     - Separate wells, sized for pA.
+     - burst decision times at every corner; the decoder bench at the crossings.
+
+The reviewer also listed faults it suspected but could not show: idle power at tt (the replicas' scale was unstated), the start timer's spread, offsets from the holding elements' mismatch, the detector's kT/C share of the noise, kickback on the mid-supply node, the comparator's headroom at fs_cold, and the 10 ms start-up with a long start window. Each is covered by the row named beside it above (idle_power, startup, offset, noise, burst).
+
 Changes after review
 --------------------
 
-The decoder gained a vbias input so that the comparator's current limit comes from the reference, as the replica's does (doc/failure-comparator-limiter.rst). This change has not had an independent review, and it is listed as open.
+The decoder gained a vbias input so that the comparator's current limit comes from the reference, as the replica's does (doc/failure-comparator-limiter.rst). The revised plan's review covered it, with no finding.
