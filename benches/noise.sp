@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vsrc srcv 0 0
 rsrc srcv src 50
 xmatch src rfin 0 lahra_lmatch
-xdet rfin op on 0 lahra_detector
+xdet rfin op on vbias 0 vdd 0 lahra_detector
 * differential test input in series with op; it carries no noise of its own
 vtest inp op dc 0 ac 1
 xamp inp on vbias vout vfb vdd 0 lahra_bbamp

@@ -1,22 +1,37 @@
 lahra ocvs, differential detector output per available input power
 .include benches/lmatch.spice
 
-.param tstop=400u
+.param tstop=12u
 .param pin_w={1e-3*10**(pin_dbm/10)}
 vsrc vin 0 sin(0 {2*sqrt(2*50*pin_w)} 433.92e6)
 rsrc vin src 50
 xmatch src rfin 0 lahra_lmatch
 
-xdet rfin op on 0 lahra_detector
-xamp op on vbias vout vfb vdd 0 lahra_bbamp
-xbias vout vbias vfb vdd 0 lahra_fbbias
 vdd vdd 0 {vdd}
+xdet rfin op on vbias 0 vdd 0 lahra_detector
 
-bdiff diff 0 v=v(op)-v(on)
-.save v(diff)
+* amplifier input stand-in: 3 pF coupling into 0.35 pF, the pair's gate held by 1 Tohm
+xcp1 op inp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
+xcp2 op inp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
+xcn1 on inn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
+xcn2 on inn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
+cgp inp 0 0.35p
+cgn inn 0 0.35p
+rgp inp 0 1T
+rgn inn 0 1T
 
-* the rectified output is a small dc on a large carrier, so node and step tolerances are tight
-.options reltol=1e-4 abstol=1e-15 vntol=1e-9
+* reference only, with the servo loop left open
+xbias 0 vbias 0 vdd 0 lahra_fbbias
+.nodeset v(vbias)={vdd-0.3}
+
+bdet det 0 v=v(op)-v(on)
+bdiff diff 0 v=v(inp)-v(inn)
+.save v(det) v(diff)
+
+* the rectified output is a small dc on a large carrier, so the tolerances are tight. At the
+* project's reltol of 1e-4 the pA nodes of the gate bias drift by mV and the output reads 20 %
+* low; vntol below 10 nV stalls the operating point on the same nodes.
+.options gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8
 .tran 0.1n {tstop} 0 0.1n
 
 .csparam tstop={tstop}
@@ -30,12 +45,14 @@ run
 let early_start = 0.75*tstop - 1u
 let early_stop = 0.75*tstop
 let late_start = tstop - 1u
-* a failed measure keeps the value it had, so start both out of range
+* a failed measure keeps the value it had, so start all out of range
 let early = -1e9
 let late = -1e9
+let late_det = -1e9
 meas tran early avg v(diff) from=$&early_start to=$&early_stop
 meas tran late avg v(diff) from=$&late_start to=$&tstop
-if ( early < -1e8 ) or ( late < -1e8 )
+meas tran late_det avg v(det) from=$&late_start to=$&tstop
+if ( early < -1e8 ) or ( late < -1e8 ) or ( late_det < -1e8 )
   echo "ocvs: a measure failed"
   quit 1
 end
@@ -47,7 +64,9 @@ if ( drift > 0.01 )
 end
 
 let ocvs_mv_per_nw = 1e3*late/pin_nw
+let detector_mv_per_nw = 1e3*late_det/pin_nw
 echo "ocvs_mv_per_nw = $&ocvs_mv_per_nw"
+echo "detector_mv_per_nw = $&detector_mv_per_nw"
 rusage time
 quit 0
 .endc

@@ -114,7 +114,7 @@ C {lab_pin.sym} 280 -80 0 0 {name=l66 lab=vbias}
 C {lab_pin.sym} 320 -50 0 1 {name=l67 lab=ctln}
 C {lab_pin.sym} 320 -80 0 1 {name=l68 lab=vdd}
 T {about 70 pA at tt, the unit over 200} 340 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 60 0 0 {name=M30 L=0.35 W=2 nf=1 mult=20 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 60 0 0 {name=M30 L=0.5 W=2 nf=1 mult=20 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l69 lab=ctln}
 C {lab_pin.sym} 280 60 0 0 {name=l70 lab=ctln}
 C {lab_pin.sym} 320 90 0 1 {name=l71 lab=rn}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 680 550 0 0 {name=l108 lab=ctlp}
 C {lab_pin.sym} 720 580 0 1 {name=l109 lab=e2}
 C {lab_pin.sym} 720 550 0 1 {name=l110 lab=vg}
 T {bias element: pmos limits the gate's pull from below} 740 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 700 0 0 {name=M38 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 700 0 0 {name=M38 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 670 0 1 {name=l111 lab=e2}
 C {lab_pin.sym} 680 700 0 0 {name=l112 lab=ctln}
 C {lab_pin.sym} 720 730 0 1 {name=l113 lab=g2}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 1220 520 0 1 {name=l129 lab=vg}
 C {lab_pin.sym} 1180 550 0 0 {name=l130 lab=ctlp}
 C {lab_pin.sym} 1220 580 0 1 {name=l131 lab=e3}
 C {lab_pin.sym} 1220 550 0 1 {name=l132 lab=vg}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 700 0 0 {name=M42 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 700 0 0 {name=M42 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 1 {name=l133 lab=e3}
 C {lab_pin.sym} 1180 700 0 0 {name=l134 lab=ctln}
 C {lab_pin.sym} 1220 730 0 1 {name=l135 lab=g3}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 1720 520 0 1 {name=l151 lab=vg}
 C {lab_pin.sym} 1680 550 0 0 {name=l152 lab=ctlp}
 C {lab_pin.sym} 1720 580 0 1 {name=l153 lab=e4}
 C {lab_pin.sym} 1720 550 0 1 {name=l154 lab=vg}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 700 0 0 {name=M46 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 700 0 0 {name=M46 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 670 0 1 {name=l155 lab=e4}
 C {lab_pin.sym} 1680 700 0 0 {name=l156 lab=ctln}
 C {lab_pin.sym} 1720 730 0 1 {name=l157 lab=g4}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 2220 520 0 1 {name=l173 lab=vg}
 C {lab_pin.sym} 2180 550 0 0 {name=l174 lab=ctlp}
 C {lab_pin.sym} 2220 580 0 1 {name=l175 lab=e5}
 C {lab_pin.sym} 2220 550 0 1 {name=l176 lab=vg}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 700 0 0 {name=M50 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 700 0 0 {name=M50 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 670 0 1 {name=l177 lab=e5}
 C {lab_pin.sym} 2180 700 0 0 {name=l178 lab=ctln}
 C {lab_pin.sym} 2220 730 0 1 {name=l179 lab=g5}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 2720 520 0 1 {name=l195 lab=vg}
 C {lab_pin.sym} 2680 550 0 0 {name=l196 lab=ctlp}
 C {lab_pin.sym} 2720 580 0 1 {name=l197 lab=e6}
 C {lab_pin.sym} 2720 550 0 1 {name=l198 lab=vg}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 700 0 0 {name=M54 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 700 0 0 {name=M54 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 670 0 1 {name=l199 lab=e6}
 C {lab_pin.sym} 2680 700 0 0 {name=l200 lab=ctln}
 C {lab_pin.sym} 2720 730 0 1 {name=l201 lab=g6}
@@ -347,7 +347,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -100 1150 0 0 {name=C11 model=cap_mim_m3_1 W=8
 C {lab_pin.sym} -100 1120 0 0 {name=l225 lab=g7}
 C {lab_pin.sym} -100 1180 0 0 {name=l226 lab=xn1}
 T {same as C11} -80 1185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1150 0 0 {name=M57 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1150 0 0 {name=M57 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1120 0 1 {name=l227 lab=vg}
 C {lab_pin.sym} 180 1150 0 0 {name=l228 lab=ctln}
 C {lab_pin.sym} 220 1180 0 1 {name=l229 lab=e7}
@@ -380,7 +380,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1150 0 0 {name=C12 model=cap_mim_m3_1 W=8.
 C {lab_pin.sym} 400 1120 0 0 {name=l247 lab=g8}
 C {lab_pin.sym} 400 1180 0 0 {name=l248 lab=yn1}
 T {150 fF: gate follows its anode, bottom plate on the anode} 420 1185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1150 0 0 {name=M61 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1150 0 0 {name=M61 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 1120 0 1 {name=l249 lab=vg}
 C {lab_pin.sym} 680 1150 0 0 {name=l250 lab=ctln}
 C {lab_pin.sym} 720 1180 0 1 {name=l251 lab=e8}
@@ -410,7 +410,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1150 0 0 {name=C13 model=cap_mim_m3_1 W=8.
 C {lab_pin.sym} 900 1120 0 0 {name=l269 lab=g9}
 C {lab_pin.sym} 900 1180 0 0 {name=l270 lab=xn2}
 T {same as C12} 920 1185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1150 0 0 {name=M65 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1150 0 0 {name=M65 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1120 0 1 {name=l271 lab=vg}
 C {lab_pin.sym} 1180 1150 0 0 {name=l272 lab=ctln}
 C {lab_pin.sym} 1220 1180 0 1 {name=l273 lab=e9}
@@ -440,7 +440,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1150 0 0 {name=C14 model=cap_mim_m3_1 W=8
 C {lab_pin.sym} 1400 1120 0 0 {name=l291 lab=g10}
 C {lab_pin.sym} 1400 1180 0 0 {name=l292 lab=yn2}
 T {same as C13} 1420 1185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1150 0 0 {name=M69 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1150 0 0 {name=M69 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 1120 0 1 {name=l293 lab=vg}
 C {lab_pin.sym} 1680 1150 0 0 {name=l294 lab=ctln}
 C {lab_pin.sym} 1720 1180 0 1 {name=l295 lab=e10}
@@ -470,7 +470,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1150 0 0 {name=C15 model=cap_mim_m3_1 W=8
 C {lab_pin.sym} 1900 1120 0 0 {name=l313 lab=g11}
 C {lab_pin.sym} 1900 1180 0 0 {name=l314 lab=xn3}
 T {same as C14} 1920 1185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1150 0 0 {name=M73 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1150 0 0 {name=M73 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 1120 0 1 {name=l315 lab=vg}
 C {lab_pin.sym} 2180 1150 0 0 {name=l316 lab=ctln}
 C {lab_pin.sym} 2220 1180 0 1 {name=l317 lab=e11}
@@ -500,7 +500,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1150 0 0 {name=C16 model=cap_mim_m3_1 W=8
 C {lab_pin.sym} 2400 1120 0 0 {name=l335 lab=on}
 C {lab_pin.sym} 2400 1180 0 0 {name=l336 lab=g12}
 T {gate follows its anode; bottom plate on the gate, off the output} 2420 1185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 1150 0 0 {name=M77 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 1150 0 0 {name=M77 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 1120 0 1 {name=l337 lab=vg}
 C {lab_pin.sym} 2680 1150 0 0 {name=l338 lab=ctln}
 C {lab_pin.sym} 2720 1180 0 1 {name=l339 lab=e12}

@@ -14,7 +14,11 @@ C {lahra_detector.sym} 0 0 0 0 {name=xdet}
 C {lab_pin.sym} -60 0 0 0 {name=l_xdet_0 lab=rfin}
 C {lab_pin.sym} -60 20 0 0 {name=l_xdet_1 lab=op}
 C {lab_pin.sym} -60 40 0 0 {name=l_xdet_2 lab=on}
-C {lab_pin.sym} -60 60 0 0 {name=l_xdet_3 lab=vss}
+C {lab_pin.sym} -60 60 0 0 {name=l_xdet_3 lab=vbias}
+C {lab_pin.sym} -60 80 0 0 {name=l_xdet_4 lab=vss}
+C {lab_pin.sym} -60 100 0 0 {name=l_xdet_5 lab=vdd}
+C {lab_pin.sym} -60 120 0 0 {name=l_xdet_6 lab=vss}
+T {detector start held low: lahra_fbbias has no start output yet} -300 140 0 0 0.2 0.2 {}
 C {lahra_bbamp.sym} 300 0 0 0 {name=xamp}
 C {lab_pin.sym} 240 0 0 0 {name=l_xamp_0 lab=op}
 C {lab_pin.sym} 240 20 0 0 {name=l_xamp_1 lab=on}
