@@ -21,16 +21,22 @@ xmatch src rfin 0 lahra_lmatch
 xdut rfin rx_clk rx_data vdd vlogic 0 lahra_rx
 xflop rx_clk rx_data 0 0 vlogic vlogic q sky130_fd_sc_hd__dfxtp_1
 
+.csparam vlog = {vlogic}
+
 .control
 set num_threads=1
 save env xdut.xdec.cmp xdut.clk_lv xdut.data_lv rx_clk rx_data xdut.op xdut.on
-tran 1n 235u 0 0.12n
-set wr_singlescale
-set wr_vecnames
-wrdata burst.dat v(env) v(xdut.xdec.cmp) v(xdut.clk_lv) v(xdut.data_lv) v(rx_clk) v(rx_data)
+tran 10n 235u 0 0.12n
 let dpeak = v(xdut.op) - v(xdut.on)
 meas tran vpeak max dpeak from=20u to=60u
 let peak_mv = vpeak*1e3
 echo "detector_peak_mv = $&peak_mv"
+source benches/shifter_edges.ngc
+
+* the record goes out on the 10 ns grid of the tran step; edges faster than that were measured above
+linearize env xdut.xdec.cmp xdut.clk_lv xdut.data_lv rx_clk rx_data
+set wr_singlescale
+set wr_vecnames
+wrdata burst.dat v(env) v(xdut.xdec.cmp) v(xdut.clk_lv) v(xdut.data_lv) v(rx_clk) v(rx_data)
 .endc
 .end

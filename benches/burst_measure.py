@@ -260,29 +260,6 @@ def shifter_delays(time, source, target, vdd, vlogic, source_name, target_name):
     return delays
 
 
-def transition_times(time, values, vlogic, name):
-    middles, middle_rising = crossings(time, values, 0.5 * vlogic)
-    lows, low_rising = crossings(time, values, 0.1 * vlogic)
-    highs, high_rising = crossings(time, values, 0.9 * vlogic)
-
-    transitions = []
-    for index, (moment, rising) in enumerate(zip(middles, middle_rising)):
-        earliest = middles[index - 1] if index > 0 else -math.inf
-        latest = middles[index + 1] if index + 1 < len(middles) else math.inf
-        if rising:
-            begins = lows[low_rising & (lows > earliest) & (lows <= moment)]
-            finishes = highs[high_rising & (highs >= moment) & (highs < latest)]
-        else:
-            begins = highs[~high_rising & (highs > earliest) & (highs <= moment)]
-            finishes = lows[~low_rising & (lows >= moment) & (lows < latest)]
-        if not begins.size or not finishes.size:
-            direction = "rise" if rising else "fall"
-            note(f"{name} {direction} at {moment * 1e6:.3f} us does not span 10 to 90 %")
-            return None
-        transitions.append(finishes[0] - begins[-1])
-    return transitions
-
-
 def measure(waves, vdd, vlogic):
     time = waves["time"]
     symbols = find_symbols(time, waves["env"])
@@ -334,13 +311,6 @@ def measure(waves, vdd, vlogic):
         else:
             note("no clk_lv or data_lv crossing, shifter delay not measured")
 
-    clock_transitions = transition_times(time, waves["rx_clk"], vlogic, "rx_clk")
-    data_transitions = transition_times(time, waves["rx_data"], vlogic, "rx_data")
-    if clock_transitions is not None and data_transitions is not None:
-        if clock_transitions or data_transitions:
-            figures["shifter_edge_max_ns"] = max(clock_transitions + data_transitions) * 1e9
-        else:
-            note("no rx_clk or rx_data edge, shifter edges not measured")
 
     return figures
 

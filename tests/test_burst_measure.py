@@ -164,7 +164,6 @@ def test_clean_burst(tmp_path):
             "setup_min_us": 12.15,
             "hold_min_us": 9.55,
             "shifter_delay_max_us": 0.3,
-            "shifter_edge_max_ns": 0.8,
         },
         abs=1e-3,
     )
@@ -187,7 +186,6 @@ def test_ngspice_file():
             "setup_min_us": 12.15,
             "hold_min_us": 9.55,
             "shifter_delay_max_us": 0.3,
-            "shifter_edge_max_ns": 0.8,
         },
         abs=1e-3,
     )
@@ -527,40 +525,6 @@ def test_inverted_shifter_is_not_matched(tmp_path):
 
     assert "shifter_delay_max_us" not in figures
     assert "rising data_lv crossing at 34.000 us has no matching rx_data crossing" in errors
-
-
-@pytest.mark.parametrize(
-    "signal, moment, edge, expected",
-    [
-        ("rx_clk", 11.5, 0.002, 1.6),
-        ("rx_clk", 202.0, 0.0025, 2.0),
-        ("rx_data", 34.25, 0.003, 2.4),
-        ("rx_data", 111.35, 0.0015, 1.2),
-    ],
-)
-def test_shifter_edge_max(tmp_path, signal, moment, edge, expected):
-    signals = burst()
-    set_edge(signals[signal], moment, edge)
-
-    figures, _ = measure_burst(tmp_path, signals)
-
-    assert figures["shifter_edge_max_ns"] == pytest.approx(expected, abs=0.01)
-
-
-def test_runt_edge_is_not_measured(tmp_path):
-    path = write_burst(tmp_path / "burst.dat", burst())
-    lines = path.read_text().splitlines()
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        if 140e-6 < float(row[0]) < 141e-6:
-            row[6] = f"{0.6 * VLOGIC:.6e}"
-    rows.insert(0, HEADER.split())
-    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
-
-    figures, errors = measure(path)
-
-    assert "shifter_edge_max_ns" not in figures
-    assert "does not span 10 to 90 %" in errors
 
 
 # inputs that must fail
