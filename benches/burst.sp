@@ -31,12 +31,15 @@ let dpeak = v(xdut.op) - v(xdut.on)
 meas tran vpeak max dpeak from=20u to=60u
 let peak_mv = vpeak*1e3
 echo "detector_peak_mv = $&peak_mv"
-source benches/shifter_edges.ngc
 
-* the record goes out on the 10 ns grid of the tran step; edges faster than that were measured above
+* the record goes out on the 10 ns grid of the tran step
 linearize env xdut.xdec.cmp xdut.clk_lv xdut.data_lv rx_clk rx_data
 set wr_singlescale
 set wr_vecnames
 wrdata burst.dat v(env) v(xdut.xdec.cmp) v(xdut.clk_lv) v(xdut.data_lv) v(rx_clk) v(rx_data)
+
+* shifter edges are faster than that grid, so they come from the full-resolution plot
+setplot tran1
+source benches/shifter_edges.ngc
 .endc
 .end
