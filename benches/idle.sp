@@ -12,7 +12,7 @@ xflop rx_clk rx_data 0 0 vlogic vlogic q sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save vdd vdd#branch xdut.xamp.tail xdut.vout xdut.vfb xdut.xbias.vcb xdut.xdec.cmp
+save vdd vdd#branch xdut.xamp.tail xdut.vout xdut.vfb xdut.vcm xdut.xbias.vcb xdut.xdec.cmp
 tran 10u 6m
 let iavg = -1
 let tail = -1
@@ -21,6 +21,7 @@ meas tran vsup avg v(vdd) from=2m to=6m
 meas tran vtail avg v(xdut.xamp.tail) from=2m to=6m
 meas tran vout avg v(xdut.vout) from=2m to=6m
 meas tran vfb avg v(xdut.vfb) from=2m to=6m
+meas tran vcm avg v(xdut.vcm) from=2m to=6m
 meas tran vcmp max v(xdut.xdec.cmp) from=2m to=6m
 if iavg >= 0
   echo "idle: no supply current measured"
@@ -31,11 +32,13 @@ let tail_vsd_mv = (vsup - vtail)*1e3
 let pair_vsd_out_mv = (vtail - vout)*1e3
 let pair_vsd_fb_mv = (vtail - vfb)*1e3
 let cmp_high_mv = vcmp*1e3
+let vcm_mv = vcm*1e3
 echo "power_nw = $&power_nw"
 echo "tail_vsd_mv = $&tail_vsd_mv"
 echo "pair_vsd_out_mv = $&pair_vsd_out_mv"
 echo "pair_vsd_fb_mv = $&pair_vsd_fb_mv"
 echo "cmp_peak_mv = $&cmp_high_mv"
+echo "vcm_mv = $&vcm_mv"
 op
 let tail_na = @m.xdut.xamp.xm5.msky130_fd_pr__pfet_01v8_lvt[id]*1e9
 echo "tail_na = $&tail_na"

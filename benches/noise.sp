@@ -12,8 +12,8 @@ xmatch src rfin 0 lahra_lmatch
 xdet rfin op on 0 lahra_detector
 * differential test input in series with op; it carries no noise of its own
 vtest inp op dc 0 ac 1
-xamp inp on vbias vout vfb vdd 0 lahra_bbamp
-xbias vout vbias vfb vdd 0 lahra_fbbias
+xamp inp on vbias vcm start vout vfb vdd 0 lahra_bbamp
+xbias vout vbias vcm vfb start vdd 0 lahra_fbbias
 xdec vout vbias clk_lv data_lv vdd 0 lahra_decoder
 
 .control

@@ -8,8 +8,8 @@ lahra offset at the amplifier input
 vdd vdd 0 {vdd}
 vinp inp 0 pwl(0 0 {tramp} {ramp/2})
 vinn inn 0 pwl(0 0 {tramp} {-ramp/2})
-xamp inp inn vbias vout vfb vdd 0 lahra_bbamp
-xbias vout vbias vfb vdd 0 lahra_fbbias
+xamp inp inn vbias vcm start vout vfb vdd 0 lahra_bbamp
+xbias vout vbias vcm vfb start vdd 0 lahra_fbbias
 xdec vout vbias clk_lv data_lv vdd 0 lahra_decoder
 
 .control

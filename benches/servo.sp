@@ -7,11 +7,11 @@ lahra feedback-bias loop gain
 vdd vdd 0 {vdd}
 vinp inp 0 pwl(0 0 10u {step/2})
 vinn inn 0 pwl(0 0 10u {-step/2})
-xamp inp inn vbias vout vfb vdd 0 lahra_bbamp
+xamp inp inn vbias vcm start vout vfb vdd 0 lahra_bbamp
 xdec vout vbias clk_lv data_lv vdd 0 lahra_decoder
 * loop broken at the bias input; the replica gate is a far higher impedance than the amplifier output
 vbreak sense vout dc 0 ac 1
-xbias sense vbias vfb vdd 0 lahra_fbbias
+xbias sense vbias vcm vfb start vdd 0 lahra_fbbias
 
 .control
 set num_threads=1

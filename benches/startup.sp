@@ -12,7 +12,7 @@ xflop rx_clk rx_data 0 0 vlogic vlogic q sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save vdd xdut.vout xdut.xdec.cmp xdut.xbias.vcb xdut.vbias
+save vdd xdut.vout xdut.xdec.cmp xdut.xbias.vcb xdut.vbias xdut.start xdut.xamp.gp xdut.xamp.gn
 tran 10u 20m 0 10u uic
 meas tran vfinal avg v(xdut.vout) from=19m to=20m
 meas tran vlate avg v(xdut.vout) from=18m to=19m
@@ -31,6 +31,30 @@ meas tran tcmp when v(xdut.xdec.cmp)=$&half fall=last
 meas tran tup when v(xdut.vout)=$&vhigh cross=last
 meas tran tdown when v(xdut.vout)=$&vlow cross=last
 meas tran cmpend find v(xdut.xdec.cmp) at=20m
+
+* start line: high from the ramp, then low once
+let tstart = -1
+meas tran tstart when v(xdut.start)=$&half fall=1
+meas tran startend find v(xdut.start) at=20m
+if tstart < 0
+  echo "startup: the start line never fell"
+  quit 1
+end
+let start_ms = tstart*1e3
+echo "start_ms = $&start_ms"
+
+* pair gates after start falls, differential within 0.5 mV
+let gate_band = 0.5m
+let gate_low = -gate_band
+let gate_diff = v(xdut.xamp.gp) - v(xdut.xamp.gn)
+let tgate_up = 0
+let tgate_down = 0
+meas tran tgate_up when gate_diff=$&gate_band cross=last
+meas tran tgate_down when gate_diff=$&gate_low cross=last
+meas tran gatefinal find gate_diff at=20m
+let gate_offset_mv = gatefinal*1e3
+echo "gate_offset_mv = $&gate_offset_mv"
+
 let settle = tcmp
 if tup > settle
   let settle = tup
@@ -38,11 +62,23 @@ end
 if tdown > settle
   let settle = tdown
 end
+if tgate_up > settle
+  let settle = tgate_up
+end
+if tgate_down > settle
+  let settle = tgate_down
+end
 let settle_ms = settle*1e3
 if drift_mv > 1
   let settle_ms = 20
 end
 if cmpend > half
+  let settle_ms = 20
+end
+if abs(gatefinal) > gate_band
+  let settle_ms = 20
+end
+if startend > half
   let settle_ms = 20
 end
 * a charge pump at either rail has lost regulation, even with vout still

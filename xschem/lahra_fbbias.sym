@@ -8,23 +8,29 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 120 60 120 {}
-L 4 -60 -20 -60 120 {}
-L 4 60 -20 60 120 {}
+L 4 -60 160 60 160 {}
+L 4 -60 -20 -60 160 {}
+L 4 60 -20 60 160 {}
 B 5 -63 -3 -57 3 {name=vout dir=inout}
 L 4 -80 0 -60 0 {}
 T {vout} -55 -5 0 0 0.15 0.15 {}
 B 5 -63 17 -57 23 {name=vbias dir=inout}
 L 4 -80 20 -60 20 {}
 T {vbias} -55 15 0 0 0.15 0.15 {}
-B 5 -63 37 -57 43 {name=vfb dir=inout}
+B 5 -63 37 -57 43 {name=vcm dir=inout}
 L 4 -80 40 -60 40 {}
-T {vfb} -55 35 0 0 0.15 0.15 {}
-B 5 -63 57 -57 63 {name=vdd dir=inout}
+T {vcm} -55 35 0 0 0.15 0.15 {}
+B 5 -63 57 -57 63 {name=vfb dir=inout}
 L 4 -80 60 -60 60 {}
-T {vdd} -55 55 0 0 0.15 0.15 {}
-B 5 -63 77 -57 83 {name=vss dir=inout}
+T {vfb} -55 55 0 0 0.15 0.15 {}
+B 5 -63 77 -57 83 {name=start dir=inout}
 L 4 -80 80 -60 80 {}
-T {vss} -55 75 0 0 0.15 0.15 {}
+T {start} -55 75 0 0 0.15 0.15 {}
+B 5 -63 97 -57 103 {name=vdd dir=inout}
+L 4 -80 100 -60 100 {}
+T {vdd} -55 95 0 0 0.15 0.15 {}
+B 5 -63 117 -57 123 {name=vss dir=inout}
+L 4 -80 120 -60 120 {}
+T {vss} -55 115 0 0 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.2 0.2 {}
-T {@name} 0 125 0 0 0.2 0.2 {}
+T {@name} 0 165 0 0 0.2 0.2 {}

@@ -19,16 +19,20 @@ C {lahra_bbamp.sym} 300 0 0 0 {name=xamp}
 C {lab_pin.sym} 240 0 0 0 {name=l_xamp_0 lab=op}
 C {lab_pin.sym} 240 20 0 0 {name=l_xamp_1 lab=on}
 C {lab_pin.sym} 240 40 0 0 {name=l_xamp_2 lab=vbias}
-C {lab_pin.sym} 240 60 0 0 {name=l_xamp_3 lab=vout}
-C {lab_pin.sym} 240 80 0 0 {name=l_xamp_4 lab=vfb}
-C {lab_pin.sym} 240 100 0 0 {name=l_xamp_5 lab=vdd}
-C {lab_pin.sym} 240 120 0 0 {name=l_xamp_6 lab=vss}
+C {lab_pin.sym} 240 60 0 0 {name=l_xamp_3 lab=vcm}
+C {lab_pin.sym} 240 80 0 0 {name=l_xamp_4 lab=start}
+C {lab_pin.sym} 240 100 0 0 {name=l_xamp_5 lab=vout}
+C {lab_pin.sym} 240 120 0 0 {name=l_xamp_6 lab=vfb}
+C {lab_pin.sym} 240 140 0 0 {name=l_xamp_7 lab=vdd}
+C {lab_pin.sym} 240 160 0 0 {name=l_xamp_8 lab=vss}
 C {lahra_fbbias.sym} 600 0 0 0 {name=xbias}
 C {lab_pin.sym} 540 0 0 0 {name=l_xbias_0 lab=vout}
 C {lab_pin.sym} 540 20 0 0 {name=l_xbias_1 lab=vbias}
-C {lab_pin.sym} 540 40 0 0 {name=l_xbias_2 lab=vfb}
-C {lab_pin.sym} 540 60 0 0 {name=l_xbias_3 lab=vdd}
-C {lab_pin.sym} 540 80 0 0 {name=l_xbias_4 lab=vss}
+C {lab_pin.sym} 540 40 0 0 {name=l_xbias_2 lab=vcm}
+C {lab_pin.sym} 540 60 0 0 {name=l_xbias_3 lab=vfb}
+C {lab_pin.sym} 540 80 0 0 {name=l_xbias_4 lab=start}
+C {lab_pin.sym} 540 100 0 0 {name=l_xbias_5 lab=vdd}
+C {lab_pin.sym} 540 120 0 0 {name=l_xbias_6 lab=vss}
 C {lahra_decoder.sym} 900 0 0 0 {name=xdec}
 C {lab_pin.sym} 840 0 0 0 {name=l_xdec_0 lab=vout}
 C {lab_pin.sym} 840 20 0 0 {name=l_xdec_1 lab=vbias}
