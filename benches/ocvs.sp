@@ -8,8 +8,8 @@ rsrc vin src 50
 xmatch src rfin 0 lahra_lmatch
 
 xdet rfin op on 0 lahra_detector
-xamp op on vbias vout vfb vdd 0 lahra_bbamp
-xbias vout vbias vfb vdd 0 lahra_fbbias
+xamp op on vbias vcm start vout vfb vdd 0 lahra_bbamp
+xbias vout vbias vcm vfb start vdd 0 lahra_fbbias
 vdd vdd 0 {vdd}
 
 bdiff diff 0 v=v(op)-v(on)
