@@ -6,20 +6,24 @@ The amplifier's budget asks for a gain of at least 26 dB, a bandwidth of at leas
 Cause
 -----
 
-The 5-transistor amplifier's gain-bandwidth product is its pair's transconductance over the capacitance at vout. In weak inversion the transconductance is fixed by the current (1.6 uS a side at tt with a 138 nA tail), and vout carries about 100 fF: the comparator's input (26 fF), the skewed replica (8 fF), 15 fF of wire and the drains and overlaps of the pair and the mirror. The product is 1.3 to 1.5 MHz at every corner, against the 4 MHz that 26 dB and 200 kHz need together. The recovery follows the output time constant, so it misses with the bandwidth. At fs_cold the gain is also short: vout rests at the comparator's trip, 336 mV, on a 0.55 V rail, so the pair keeps only about 105 mV and its output conductance rises.
+The 5-transistor amplifier's gain-bandwidth product is its pair's transconductance over the capacitance at vout. In weak inversion the transconductance is fixed by the current (1.6 uS a side at tt with a 138 nA tail), and vout carries about 100 fF: the comparator's input (26 fF), the skewed replica (8 fF), 15 fF of wire and the drains and overlaps of the pair and the mirror. The product is 1.0 to 1.8 MHz over the corners, against the 4 MHz that 26 dB and 200 kHz need together. The recovery follows the output time constant, so it misses with the bandwidth. At fs_cold the gain is also short: vout rests at the comparator's trip, 336 mV, on a 0.55 V rail, so the pair keeps only about 108 mV and its output conductance rises.
 
-Attempts, schematic, amplifier bench and scratch AC runs at the five corners (gain in dB, bandwidth in kHz, amplifier noise alone in uV rms):
+Attempts, schematic, amplifier bench and scratch noise runs with an ideal source in place of the detector, at the five corners (gain in dB, bandwidth in kHz, amplifier noise alone in uV rms):
 
 ==========================================  ===============  ===============  ===========
 pair and mirror                             gain             bandwidth        noise
 ==========================================  ===============  ===============  ===========
-pair W 80 L 0.5, mirror W 80 L 0.5          10 to 20         100 to 480       not run
-pair W 80 L 1.5, mirror W 80 L 1            19.5 to 26.4     49 to 152        125 to 147
-pair W 40 L 1, mirror W 40 L 1              17.9 to 25.0     86 to 261        124 to 179
-pair W 80 L 2, mirror W 80 L 2 (drawn)      21.0 to 28.0     41 to 133        119 to 144
+pair W 80 L 0.5, mirror W 80 L 0.5          14.5 to 19.9     135 to 344       98 to 123
+pair W 80 L 1, mirror W 80 L 1              18.8 to 24.9     64 to 187        108 to 129
+pair W 40 L 1, mirror W 40 L 1              18.2 to 24.8     97 to 278        111 to 126
+pair W 40 L 2, mirror W 40 L 1              21.0 to 27.1     69 to 189        116 to 136
+pair W 80 L 1.5, mirror W 80 L 1            20.7 to 26.2     54 to 144        112 to 135
+pair W 80 L 2, mirror W 40 L 1              21.0 to 26.9     59 to 166        116 to 139
+pair W 80 L 2, mirror W 80 L 2              21.0 to 28.0     41 to 133        119 to 144
+pair W 80 L 2, mirror W 80 L 1 (drawn)      21.3 to 27.0     47 to 126        117 to 141
 ==========================================  ===============  ===============  ===========
 
-The drawn sizes keep the noise limit and 26 dB at four corners. Their recovery is 5.9 us at ff_hot, 11.4 us at tt and 13 to 14 us at ss_cold and sf_cold, and the comparator output falls 5 to 13 us after the input step ends. The smaller devices of the third row halve the capacitance of the amplifier's own devices but raise the flicker noise of the pair and the mirror past the 150 uV share.
+Shorter devices trade gain for bandwidth at a nearly constant product, and narrower ones gain about 40 % in bandwidth. The pair of W 40 um needs 20 mV more gate drive, which leaves vcm at 83 mV at sf_cold, and the mirror of W 40 um widens the threshold's spread over mismatch seeds at ss_cold and sf_cold from 0.39 to 0.96 mV, so the drawn sizes keep W 80 um. They meet 26 dB at four corners. Their recovery is 4.6 us at ff_hot, 9.7 us at tt and 10.8 to 10.9 us at ss_cold and sf_cold, and the comparator output falls 3.9 to 11.9 us after the input step ends.
 
 Fix
 ---

@@ -13,4 +13,4 @@ A first repair dumped the strong current to vss while the pump pulled down, so t
 Fix
 ---
 
-The strong side passes two pfet_01v8_lvt switches in series (M12, M39), and an off copy of them at twice their width (M36, M40) feeds its leakage through a mirror (M37, M38) into the weak side, so that the pump always pulls down harder than the strong side leaks. The loop crosses over at 36 to 159 Hz with 88 to 91 degrees of margin (servo bench, schematic), and the weak side rises to about 60 pA at ff_hot. The start-up needs more strong current than the narrow switches pass at the slow corners, so a boost of four times the strong side runs only while start is high, through its own wide switch (M41) that is reverse biased whenever the pump pulls down and isolated by M42 and M43 once start falls.
+The strong side passes two pfet_01v8_lvt switches in series (M12, M39), and an off copy of them at twice their width (M36, M40) feeds its leakage through a mirror (M37, M38) into the weak side, so that the pump always pulls down harder than the strong side leaks. The loop crosses over at 35 to 140 Hz with 88 to 91 degrees of margin (servo bench, schematic), and the weak side rises to about 58 pA at ff_hot. The start-up needs more strong current than the narrow switches pass at the slow corners, so a boost of four times the strong side runs only while start is high, through its own wide switch (M41) that is reverse biased whenever the pump pulls down and isolated by M42 and M43 once start falls.

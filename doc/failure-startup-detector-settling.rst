@@ -11,4 +11,4 @@ lahra_rx still carries the first detector, whose outputs rest on diode-connected
 Fix
 ---
 
-The revised detector holds its outputs on vdet through 150 to 300 kOhm diodes at every corner, so they settle within tens of us. With a 1.8 Mohm stand-in to a 200 mV line in place of the first detector (scratch copy of the start-up deck), the receiver settles in 2.1 ms at fs_cold and 2.3 to 3.6 ms at the other corners.
+The revised detector holds its outputs on vdet through 150 to 300 kOhm diodes at every corner, so they settle within tens of us. With a 1.8 Mohm stand-in to a 200 mV line in place of the first detector (scratch copy of the start-up deck), the receiver settles in 2.8 ms at fs_cold. The start-up bench gives 2.3 to 4.0 ms at the other corners.

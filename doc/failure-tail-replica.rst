@@ -11,4 +11,4 @@ A first replica took the drop across res_high_po carrying one unit current (8.8 
 Fix
 ---
 
-The drop is now the difference of two gate-source voltages at a fixed current-density ratio: M30 (4.5 units at a quarter unit, its well on its own source) follows the reference diode's gate, so tr sits n Vt ln 18 below vdd whatever the reference current. The currents come from unit devices only (M29 at 0.75 unit, two unit NMOS in series under vcm), so their ratios hold at every corner. The idle bench gives a tail of 99 to 143 mV and a pair of at least 102 mV at every corner (schematic), and vcm of 104 mV at sf_cold, where the pair's well on vcm lowers its threshold.
+The drop is now the difference of two gate-source voltages at a fixed current-density ratio: M30 (4.5 units at a quarter unit, its well on its own source) follows the reference diode's gate, so tr sits n Vt ln 18 below vdd whatever the reference current. The currents come from unit devices only (M29 at 0.75 unit, two unit NMOS in series under vcm), so their ratios hold at every corner. The idle bench gives a tail of 99 to 143 mV and a pair of at least 108 mV at every corner (schematic), and vcm of 104 mV at sf_cold, where the pair's well on vcm lowers its threshold.

@@ -49,13 +49,13 @@ C {lab_pin.sym} 1220 670 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 1180 700 0 0 {name=l18 lab=gn}
 C {lab_pin.sym} 1220 730 0 1 {name=l19 lab=vfb}
 C {lab_pin.sym} 1220 700 0 1 {name=l20 lab=vcm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 700 0 0 {name=M3 L=2 W=80 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 700 0 0 {name=M3 L=1 W=80 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {mirror diode at vfb: wide for a low vfb} 1840 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 670 0 1 {name=l21 lab=vfb}
 C {lab_pin.sym} 1780 700 0 0 {name=l22 lab=vfb}
 C {lab_pin.sym} 1820 730 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1820 700 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 700 0 0 {name=M4 L=2 W=70 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 700 0 0 {name=M4 L=1 W=70 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {7/8 of the diode: untrimmed vout rests high} 2440 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 670 0 1 {name=l25 lab=vout}
 C {lab_pin.sym} 2380 700 0 0 {name=l26 lab=vfb}
