@@ -38,7 +38,7 @@ C {lab_pin.sym} -20 700 0 0 {name=l10 lab=vbias}
 C {lab_pin.sym} 20 730 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 20 700 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 700 0 0 {name=M1 L=2 W=80 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {pair: l 2 for gain and flicker noise, well on vcm lowers vsg where the pmos is slow} 640 640 0 0 0.2 0.2 {}
+T {pair: l 2 for 26 db of gain, well on vcm lowers vsg where the pmos is slow} 640 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 670 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 580 700 0 0 {name=l14 lab=gp}
 C {lab_pin.sym} 620 730 0 1 {name=l15 lab=vout}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 1180 700 0 0 {name=l18 lab=gn}
 C {lab_pin.sym} 1220 730 0 1 {name=l19 lab=vfb}
 C {lab_pin.sym} 1220 700 0 1 {name=l20 lab=vcm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 700 0 0 {name=M3 L=1 W=80 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {mirror diode at vfb: wide for a low vfb} 1840 640 0 0 0.2 0.2 {}
+T {mirror diode at vfb: wide for a low vfb, l 1 for a small load on vout} 1840 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 670 0 1 {name=l21 lab=vfb}
 C {lab_pin.sym} 1780 700 0 0 {name=l22 lab=vfb}
 C {lab_pin.sym} 1820 730 0 1 {name=l23 lab=vss}
