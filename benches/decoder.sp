@@ -35,12 +35,23 @@ xflop rx_clk rx_data 0 0 vlogic vlogic q sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 
-* rest level at the replica's trip, where the servo holds vout
-dc vrest 0 0.7 1m
+* rest level at the replica's trip, where the servo holds vout: coarse, then fine
+let rest_v = -1
+dc vrest 0 0.7 10m
 let half = v(vdd)[0]/2
 meas dc rest_v when v(xbias.vr)=$&half
 if rest_v < 0
   echo "decoder: replica trip not found"
+  quit 1
+end
+let low = rest_v - 10m
+let high = rest_v + 10m
+dc vrest $&low $&high 0.5m
+let half = v(vdd)[0]/2
+let rest_v = -1
+meas dc rest_v when v(xbias.vr)=$&half
+if rest_v < 0
+  echo "decoder: replica trip lost in the fine sweep"
   quit 1
 end
 let rest_mv = rest_v*1e3
@@ -65,7 +76,12 @@ echo "idle_na = $&idle_na"
 let worst = 0
 let edge_number = 1
 while edge_number <= 4
+  let pulse_end = -1
   meas tran pulse_end when v(clk_lv)=$&half rise=$&edge_number
+  if pulse_end < 0
+    echo "decoder: clk_lv rise $&edge_number missing"
+    quit 1
+  end
   let probe_time = pulse_end + 3u
   meas tran residual find v(xdut.rc) at=$&probe_time
   if residual > worst
@@ -75,5 +91,28 @@ while edge_number <= 4
 end
 let residual_max_mv = worst*1e3
 echo "residual_max_mv = $&residual_max_mv"
+
+* data_lv must not move before the next pulse has started
+let margin = 1
+let edge_number = 1
+while edge_number <= 3
+  let next_number = edge_number + 1
+  let pulse_end = -1
+  let next_start = -1
+  let data_move = -1
+  meas tran pulse_end when v(clk_lv)=$&half rise=$&edge_number
+  meas tran next_start when v(clk_lv)=$&half fall=$&next_number
+  meas tran data_move when v(data_lv)=$&half td=$&pulse_end cross=1
+  if next_start < 0 or data_move < 0
+    echo "decoder: no clk_lv fall or data_lv change after clk_lv rise $&edge_number"
+    quit 1
+  end
+  if data_move - next_start < margin
+    let margin = data_move - next_start
+  end
+  let edge_number = edge_number + 1
+end
+let hold_past_start_us = margin*1e6
+echo "hold_past_start_us = $&hold_past_start_us"
 .endc
 .end
