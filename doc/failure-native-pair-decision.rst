@@ -4,7 +4,7 @@ Decision by a native pair
 Cause
 -----
 
-The revised plan compared the RC node with a mid-supply level from two stacked, diode-connected pfet_01v8 devices, using a nfet_03v3_nvt pair with an NMOS sink and a pfet_01v8_lvt mirror load. At half of vdd a native of W 0.42 um and L 0.9 um at 0.5 nA sits with its source above its gate (370 mV at tt, 393 mV at sf_cold, 492 mV at ff_hot, from single-device operating points of the kit models), so the pair's output can never fall below about a third of vdd. In the decoder bench (schematic) the output fell only to 328 mV at tt and to 449 mV at ff_hot, within 1 mV of the pair's source, and the following inverter still read both as high. No decision was made at tt or ff_hot, and only one symbol in four decoded there. At sf_cold the same stage decided, because a fast NMOS inverter trips below 0.33 V.
+The revised plan compared the RC node with a mid-supply level from two stacked, diode-connected pfet_01v8 devices, using an nfet_03v3_nvt pair with an NMOS sink and a pfet_01v8_lvt mirror load. At half of vdd a native of W 0.42 um and L 0.9 um at 0.5 nA sits with its source above its gate (370 mV at tt, 393 mV at sf_cold, 492 mV at ff_hot, from single-device operating points of the kit models), so the pair's output can never fall below about a third of vdd. In the decoder bench (schematic) the output fell only to 328 mV at tt and to 449 mV at ff_hot, within 1 mV of the pair's source, and the following inverter still read both as high. No decision was made at tt or ff_hot, and only one symbol in four decoded there. At sf_cold the same stage decided, because a fast NMOS inverter trips below 0.33 V.
 
 Two more limits, from the same single-device runs, stood in the way of any mirror-loaded pair. A diode-connected pfet_01v8_lvt of W 0.42 um and L 1 um needs 433 mV at 0.5 nA at sf_cold, which puts the mirror node at 117 mV, far below the native pair's source. A wide, short mirror that fits at sf_cold leaks more at ff_hot with no gate drive (over 0.5 nA for W 10 um, L 0.35 um) than the pair's tail delivers, so it loses its gain there. The pfet_01v8 diodes of the level carry 0.3 to 1.5 fA at half of vdd at ss_cold and sf_cold for every size from W 0.42 um, L 20 um to W 4 um, L 0.5 um, which is the gmin floor of the simulation, and at most 12 fA at fs_cold, against 0.2 to 13 pA at ff_hot.
 
