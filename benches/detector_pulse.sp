@@ -16,23 +16,14 @@ rsrc vin src 50
 xmatch src rfin 0 lahra_lmatch
 
 vdd vdd 0 {vdd}
-xdet rfin op on vbias 0 vdd 0 lahra_detector
+xdet rfin op on vbias start vdd 0 lahra_detector
 
-* amplifier input stand-in, as in ocvs
-xcp1 op inp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-xcp2 op inp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-xcn1 on inn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-xcn2 on inn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-cgp inp 0 0.35p
-cgn inn 0 0.35p
-rgp inp 0 1T
-rgn inn 0 1T
-
-xbias 0 vbias 0 vdd 0 lahra_fbbias
+xamp op on vbias vcm start vout vfb vdd 0 lahra_bbamp
+xbias vout vbias vcm vfb start vdd 0 lahra_fbbias
 .nodeset v(vbias)={vdd-0.3}
 
 bdet det 0 v=v(op)-v(on)
-bdiff diff 0 v=v(inp)-v(inn)
+bdiff diff 0 v=v(xamp.gp)-v(xamp.gn)
 .save v(det) v(diff) v(xdet.vdet) v(xdet.g2) v(xdet.g3) v(xdet.g4) v(xdet.g5) v(xdet.g6) v(xdet.g7)
 + v(xdet.g8) v(xdet.g9) v(xdet.g10) v(xdet.g11) v(xdet.g12)
 

@@ -6,19 +6,10 @@ vddd vddd 0 {vdd}
 rsrc 0 src 50
 xmatch src rfin_m 0 lahra_lmatch
 vprobe rfin_m rfin dc 0
-xdet rfin op on vbias 0 vddd 0 lahra_detector
+xdet rfin op on vbias start vddd 0 lahra_detector
 
-* amplifier input stand-in, as in ocvs
-xcp1 op inp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-xcp2 op inp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-xcn1 on inn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-xcn2 on inn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-cgp inp 0 0.35p
-cgn inn 0 0.35p
-rgp inp 0 1T
-rgn inn 0 1T
-
-xbias 0 vbias 0 vdd 0 lahra_fbbias
+xamp op on vbias vcm start vout vfb vdd 0 lahra_bbamp
+xbias vout vbias vcm vfb start vdd 0 lahra_fbbias
 .nodeset v(vbias)={vdd-0.3}
 
 * differential test current at the outputs; the chains meet at vdet, so each side sees six devices in series

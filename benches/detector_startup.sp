@@ -1,26 +1,15 @@
 lahra detector start-up: supply ramp, start window, gate settling
 .include benches/lmatch.spice
 
-* start follows the ramp, stays high for 1 ms and falls in 1 us, as lahra_fbbias drives it
-.param tstart=1m
-.param tstop=10m
+.param tstop=15m
 vdd vdd 0 pwl(0 0 100u {vdd})
-vstart start 0 pwl(0 0 100u {vdd} {tstart} {vdd} {tstart+1u} 0)
 rsrc 0 src 50
 xmatch src rfin 0 lahra_lmatch
 xdet rfin op on vbias start vdd 0 lahra_detector
 
-* amplifier input stand-in, as in ocvs
-xcp1 op inp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-xcp2 op inp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-xcn1 on inn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-xcn2 on inn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-cgp inp 0 0.35p
-cgn inn 0 0.35p
-rgp inp 0 1T
-rgn inn 0 1T
-
-xbias 0 vbias 0 vdd 0 lahra_fbbias
+* start comes from the bias block's own timer
+xamp op on vbias vcm start vout vfb vdd 0 lahra_bbamp
+xbias vout vbias vcm vfb start vdd 0 lahra_fbbias
 
 * worst coupled gate against vg
 bworst worst 0 v=max(max(max(max(abs(v(xdet.g2)-v(xdet.vg)), abs(v(xdet.g3)-v(xdet.vg))),
@@ -31,24 +20,34 @@ bworst worst 0 v=max(max(max(max(abs(v(xdet.g2)-v(xdet.vg)), abs(v(xdet.g3)-v(xd
 * time stamps while any gate is more than 1 mV or 5 mV off vg
 bout1 out1 0 v={v(worst) > 1m ? time : 0}
 bout5 out5 0 v={v(worst) > 5m ? time : 0}
-.save v(worst) v(out1) v(out5) v(xdet.vg) v(xdet.vdet) v(op) v(on)
+.save v(worst) v(out1) v(out5) v(xdet.vg) v(xdet.vdet) v(op) v(on) v(start) v(vdd)
 
 .options gmin=1e-15
 .tran 1u {tstop} 0 2u uic
 
-.csparam tstart={tstart}
+
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
 run
 
-let tfall = tstart + 1u
+let tfall = -1
+meas tran vsup find v(vdd) at=$&tstop
+let half = vsup/2
+meas tran tfall when v(start)=$&half fall=1
+if tfall < 0
+  echo "detector_startup: start never fell"
+  quit 1
+end
+let start_ms = tfall*1e3
+echo "start_ms = $&start_ms"
+
+let tbefore = tfall - 1u
 let tend_start = tstop - 0.1m
-let tbefore = tstart - 1u
 meas tran gate_at_start find v(worst) at=$&tbefore
 meas tran gate_end avg v(worst) from=$&tend_start to=$&tstop
-meas tran vdet_at_start find v(xdet.vdet) at=$&tfall
+meas tran vdet_at_start find v(xdet.vdet) at=$&tbefore
 meas tran vdet_end avg v(xdet.vdet) from=$&tend_start to=$&tstop
 meas tran vg_end avg v(xdet.vg) from=$&tend_start to=$&tstop
 meas tran op_end avg v(op) from=$&tend_start to=$&tstop
