@@ -7,7 +7,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/lahra_rx.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BURST_RUN := build/signoff/lahra.sim.burst/spec/burst/tt_pin_dbm_-48.0
 
-.PHONY: all netlists burst test unit signoff clean
+LAYOUT := build/layout/lahra_detector.mag
+
+.PHONY: all netlists layout burst test unit signoff clean
 all: burst
 
 netlists: $(NETLISTS)
@@ -22,6 +24,16 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 build/netlist/lahra_rx.spice: $(LEAVES:%=xschem/%.sch) $(LEAVES:%=xschem/%.sym)
 
+layout: $(LAYOUT)
+
+# magic writes the generated device cells next to the top cells
+$(LAYOUT): layout/lahra_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lahra_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@grep -E '^lahra_[a-z]+: ' build/layout/magic.log
+	@test -f $@
+
 burst: netlists
 	signoff sim signoff/lahra.toml burst --corner tt --at pin_dbm=-48
 	python3 benches/burst_measure.py --decoded $(BURST_RUN)/burst.dat --vdd 0.6 --vlogic 1.8
@@ -29,10 +41,10 @@ burst: netlists
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlists unit signoff
+test: netlists layout unit signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -553,50 +553,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -420 0 0 {name=C24 model=cap_mim_m3_1 W=20
 C {lab_pin.sym} 600 -450 0 0 {name=l367 lab=vdet}
 C {lab_pin.sym} 600 -390 0 0 {name=l368 lab=vss}
 T {chain reference, a baseband ground for both outputs} 620 -385 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 1900 0 0 0.3 0.3 {}
-C {capa.sym} 0 2000 0 0 {name=cw_rfin value=149f}
-C {lab_pin.sym} 0 1970 0 0 {name=l369 lab=rfin}
-C {lab_pin.sym} 0 2030 0 0 {name=l370 lab=vss}
-T {bottom plates of the six coupling caps, 12% of 200 fF each, and 5 fF of route} 20 2035 0 0 0.2 0.2 {}
-C {capa.sym} 600 2000 0 0 {name=cw_xp1 value=19f}
-C {lab_pin.sym} 600 1970 0 0 {name=l371 lab=xp1}
-C {lab_pin.sym} 600 2030 0 0 {name=l372 lab=vss}
-T {gate cap bottom plate, 12% of 151 fF, and 1 fF of route} 620 2035 0 0 0.2 0.2 {}
-C {capa.sym} 700 2000 0 0 {name=cw_yp1 value=19f}
-C {lab_pin.sym} 700 1970 0 0 {name=l373 lab=yp1}
-C {lab_pin.sym} 700 2030 0 0 {name=l374 lab=vss}
-C {capa.sym} 800 2000 0 0 {name=cw_xp2 value=19f}
-C {lab_pin.sym} 800 1970 0 0 {name=l375 lab=xp2}
-C {lab_pin.sym} 800 2030 0 0 {name=l376 lab=vss}
-C {capa.sym} 900 2000 0 0 {name=cw_yp2 value=19f}
-C {lab_pin.sym} 900 1970 0 0 {name=l377 lab=yp2}
-C {lab_pin.sym} 900 2030 0 0 {name=l378 lab=vss}
-C {capa.sym} 1000 2000 0 0 {name=cw_xp3 value=19f}
-C {lab_pin.sym} 1000 1970 0 0 {name=l379 lab=xp3}
-C {lab_pin.sym} 1000 2030 0 0 {name=l380 lab=vss}
-C {capa.sym} 1100 2000 0 0 {name=cw_xn1 value=19f}
-C {lab_pin.sym} 1100 1970 0 0 {name=l381 lab=xn1}
-C {lab_pin.sym} 1100 2030 0 0 {name=l382 lab=vss}
-C {capa.sym} 1200 2000 0 0 {name=cw_yn1 value=19f}
-C {lab_pin.sym} 1200 1970 0 0 {name=l383 lab=yn1}
-C {lab_pin.sym} 1200 2030 0 0 {name=l384 lab=vss}
-C {capa.sym} 1300 2000 0 0 {name=cw_xn2 value=19f}
-C {lab_pin.sym} 1300 1970 0 0 {name=l385 lab=xn2}
-C {lab_pin.sym} 1300 2030 0 0 {name=l386 lab=vss}
-C {capa.sym} 1400 2000 0 0 {name=cw_yn2 value=19f}
-C {lab_pin.sym} 1400 1970 0 0 {name=l387 lab=yn2}
-C {lab_pin.sym} 1400 2030 0 0 {name=l388 lab=vss}
-C {capa.sym} 1500 2000 0 0 {name=cw_xn3 value=19f}
-C {lab_pin.sym} 1500 1970 0 0 {name=l389 lab=xn3}
-C {lab_pin.sym} 1500 2030 0 0 {name=l390 lab=vss}
-C {capa.sym} 1600 2000 0 0 {name=cw_op value=3f}
-C {lab_pin.sym} 1600 1970 0 0 {name=l391 lab=op}
-C {lab_pin.sym} 1600 2030 0 0 {name=l392 lab=vss}
-T {route to the amplifier input} 1620 2035 0 0 0.2 0.2 {}
-C {capa.sym} 1700 2000 0 0 {name=cw_on value=3f}
-C {lab_pin.sym} 1700 1970 0 0 {name=l393 lab=on}
-C {lab_pin.sym} 1700 2030 0 0 {name=l394 lab=vss}
-C {capa.sym} 1800 2000 0 0 {name=cw_g12 value=18f}
-C {lab_pin.sym} 1800 1970 0 0 {name=l395 lab=g12}
-C {lab_pin.sym} 1800 2030 0 0 {name=l396 lab=vss}
-T {bottom plate of C16} 1820 2035 0 0 0.2 0.2 {}
