@@ -9,7 +9,7 @@ BURST_RUN := build/signoff/lahra.sim.burst/spec/burst/tt_pin_dbm_-48.0
 
 LAYOUT := build/layout/lahra_detector.mag
 
-.PHONY: all netlists layout burst test unit signoff clean
+.PHONY: all netlists layout plot burst test unit signoff clean
 all: burst
 
 netlists: $(NETLISTS)
@@ -33,6 +33,9 @@ $(LAYOUT): layout/lahra_core.tcl
 	  || { tail -20 build/layout/magic.log >&2; exit 1; }
 	@grep -E '^lahra_[a-z]+: ' build/layout/magic.log
 	@test -f $@
+
+plot: $(LAYOUT)
+	PLOT_GDS="$(LAYOUT:.mag=.gds)" klayout -zz -r layout/plot.py -rd out=doc/layout.png
 
 burst: netlists
 	signoff sim signoff/lahra.toml burst --corner tt --at pin_dbm=-48

@@ -285,6 +285,7 @@ proc finish {cell} {
   set errors [drc list count total]
   puts "$cell: [expr {($x2 - $x1) / 200.0}] x [expr {($y2 - $y1) / 200.0}] um, drc $errors, net conflicts $bad"
   drc off
+  gds write [file join $outdir $cell.gds]
 }
 
 # a dummy native: diffusions and gate strapped to its own ring
