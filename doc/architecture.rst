@@ -131,6 +131,19 @@ The review of this plan (doc/design_review.rst, A-1 to A-11) changed the followi
 - The decoder's comparison stage uses a native (nfet_03v3_nvt) input pair with an NMOS sink, or a decision level near the rail that suits its pair. The two stacked diodes of the mid-supply level sit in separate wells and are sized for pA. The reset brings the RC to within 50 mV of vss inside the gap that the detector fall leaves.
 - The burst bench keeps a step limit of about 0.1 ns, starts the first symbol soon after the operating point and runs one corner a job.
 
+As built
+--------
+
+The blocks were built to the changed plan with the departures below. They are the state that the second review read.
+
+Detector. vg is the gate-source voltage of a diode-connected nfet_01v8_lvt (W 1 um, L 4 um) fed about 0.8 nA from the reference. The follower that drives vdet is a stack of eleven natives in series, each of a chain device's size, over a sink of five copies of the vg diode (about 4 nA). A chain device is four natives in parallel, so it rests at the follower's current density times 44, which sets R0 near 200 kOhm. Each coupled gate has a 151 fF cap_mim_m3_1 to its anode and a bias element to vg made of an nfet_01v8_lvt and a pfet_01v8_lvt (L 0.5 um) in series, whose gates sit on two control lines (ctln, ctlp) from replicas that pass about 70 to 100 pA at tt, so each element passes a few pA. The start switch closes on the element's middle node, which stays near vg. The coupling capacitors to rfin are 200 fF, the stage holds 50 fF to vss, and 100 fF at rfin centres the match at ff_hot. The bottom plate of the last gate capacitor of the negative chain sits on the gate, off the output.
+
+Amplifier. The pair is pfet_01v8_lvt W 80 um, L 2 um (two fingers) for 26 dB of gain, with its well on vcm. The tail is eleven reference units (about 140 nA at tt) and the mirror nfet_01v8_lvt W 80 um and W 70 um at L 1 um. Cs is 3 pF a side as two 30 by 25 um units. The gate bias elements are back-to-back pfet_01v8_lvt (W 0.42 um, L 4 um) in an n-well on vcm with their gates on a control line from a replica.
+
+Bias. The tail replica is 4.5 reference units at a quarter unit's current, so its output node tr sits about n Vt ln 18 below vdd at every corner, and vcm is taken from a diode-connected pair replica at the pair's current density under it. The charge pump's strong side passes 3.8 nA at tt (0.6 nA at sf_cold) through two switches in series. An off copy of these switches at twice their width joins its leakage to the weak side, so that the strong switch's leakage at ff_hot no longer charges C_B. Both sides get a boost of four to eight times while start is high. C_B is 27 units of 1.8 pF (48.6 pF). The start timer charges 2.6 pF from a fraction of a nA, so start falls 1.3 to 3.3 ms after the supply ramp.
+
+Decoder. The decision compares the RC node against vdd/2 set by a capacitor ratio instead of a diode stack. The RC node (16 MOhm of poly in 32 pieces, 1.57 pF) drives four capacitor units into a node g, and two more units on g are driven from a plate that steps from vdd to vss when the pulse starts, so g crosses the stored trip of an inverter stage exactly when the RC reaches vdd/2. Between pulses the stage is auto-zeroed (its input shorted to its output through a T switch), so its own trip and offset drop out. A second stage, enabled only while the pulse lasts, drives a latch that is open during the pulse and closes when clk_lv rises at the pulse end, so data_lv holds until the next pulse. The reset of the RC, the plate and the auto-zero are sequenced from clk_lv by three delay stages that run from reference currents.
+
 Layout
 ------
 
