@@ -24,7 +24,7 @@ rout drive vout 2meg
 cout vout 0 0.2p
 
 * bias held at a fixed vout-like level, trim output on a small load
-xbias rest vbias vfb vdd 0 lahra_fbbias
+xbias rest vbias vcm vfb start vdd 0 lahra_fbbias
 cfb vfb 0 0.1p
 
 xdut vout vbias clk_lv data_lv vdec 0 lahra_decoder
