@@ -216,6 +216,58 @@ One reviewer, given only the specification and doc/architecture.rst, worked case
 
 The reviewer also listed faults it suspected but could not show: idle power at tt (the replicas' scale was unstated), the start timer's spread, offsets from the holding elements' mismatch, the detector's kT/C share of the noise, kickback on the mid-supply node, the comparator's headroom at fs_cold, and the 10 ms start-up with a long start window. Each is covered by the row named beside it above (idle_power, startup, offset, noise, burst).
 
+Review of the blocks as built
+-----------------------------
+
+After the blocks were built, a second reviewer, given only the specification and doc/architecture.rst with its section "As built", worked cases through the circuits with small ngspice probes of the kit's devices. It had no schematic, so where a result rests on a size the plan does not give, the finding says so and the covering run settles it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 24 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - B-1
+     - moderate
+     - Taking the RC as xhigh_po pieces and 30 by 25 um units, the decision would come at 13.1 us at ff_hot with low R and C, close to a zero pulse stretched by the detector's fall.
+     - None needed. The RC is 32 pieces of res_high_po with four and two capacitor units in the ratio, and the decoder bench puts the decision at 17.60 us (fs_cold with low R and C) to 33.21 us (sf_cold with high R and C) over the five corners and ten crossings. The lower end is 0.60 us inside the 17 to 35 us window.
+     - decoder bench at the crossings (doc/runs/crossings-decoder.txt); burst one and zero widths at every corner.
+   * - B-2
+     - moderate
+     - The xhigh_po resistor's body ignores the model card's temperature coefficient in ngspice, so benches at 0 and 70 C would be off by up to 10 %.
+     - None needed. The design uses res_high_po, whose model applies its coefficient (a 500 um piece reads 492, 498 and 510 kOhm at 0, 27 and 70 C in a single-device probe at tt).
+     - every bench at 0 C and 70 C corners.
+   * - B-3
+     - moderate
+     - A replica at a current-density ratio of 18 gives the tail 2.7 to 3.8 Vt in the reviewer's model of the replica.
+     - None taken on this estimate. The amplifier bench prints the tail's vsd at every corner, and the figures there are the ones that count.
+     - amplifier bench (tail vsd) at every corner and crossing.
+   * - B-4
+     - moderate
+     - A pulse that starts while the auto-zero switch is still closed would let the stage absorb the plate step, so a zero decodes as a one.
+     - Already in the circuit. The auto-zero switch opens first at the pulse start, and the plate driver falls one stage after it, so the order is fixed by logic, not by a delay. A gap cut to 7 us has not been run.
+     - decoder bench and burst symbols_ok at every corner and crossing.
+   * - B-5
+     - moderate
+     - With 0.6 nA of strong current at sf_cold, C_B could travel only 172 to 409 mV in 10 ms if it started from vss.
+     - None needed where the start-up bench settles. It ramps the supply with C_B at 0 V and measures the settling at every corner.
+     - startup at every corner.
+   * - B-6
+     - minor
+     - A leakage copy at twice the strong switch's width overcompensates, so C_B drifts the other way at about 0.3 mV/ms at ff_hot.
+     - Open. The servo bench's weak-direction slew is 1.11 mV/ms at ff with 0.55 V and 70 C (the right direction), but -0.52 mV/ms at fs with 0.55 V and 70 C, where the pump's leakage outruns its weak side.
+     - servo bench at the crossings (doc/runs/crossings-servo.txt).
+   * - B-7
+     - minor
+     - A minimum inverter trips at 0.48 to 0.54 V at fs_cold, leaving its PMOS 14 to 70 mV.
+     - None needed. The stage's devices are sized and biased from the reference, and the decision holds at fs_cold and its crossings.
+     - decoder bench at every corner and crossing.
+
+The reviewer found no fault in the detector's follower stack (R0 192 to 218 kOhm at a fixed 0.8 nA at every corner), the detector's bias elements (gate offset at most 0.3 mV from junction leakage at 70 C, under 1 mV of gate shift after a -20 dBm pulse), the pair's well on vcm, the amplifier's input coupling, the auto-zero node's kT/C and injection, and the auto-zeroed stage's idle current. It did not check the decoder at power-up, a 2 us pulse, or the benches' CPU time.
+
 Changes after review
 --------------------
 
