@@ -63,6 +63,8 @@ The project needs, on the PATH: xschem, ngspice, GNU make, python3 (numpy, scipy
 | `make` | netlists every block from its schematic and runs the main job: the -48 dBm burst at tt, printing each rx_clk edge with its rx_data bit and the burst figures |
 | `make test` | netlists, unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make netlists` | only the netlists, in build/netlist/ |
+| `make layout` | the drawn blocks from layout/lahra_core.tcl, in build/layout/ |
+| `make plot` | doc/layout.png from the drawn blocks' GDS |
 | `signoff sim signoff/lahra.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
 `.ci/run` installs what the tests import and calls `make test`.
@@ -73,7 +75,8 @@ The project needs, on the PATH: xschem, ngspice, GNU make, python3 (numpy, scipy
 |---|---|
 | xschem/ | one schematic a block, with the reason for each size beside the device, and the block symbols |
 | benches/ | ngspice decks of the specification's benches, the off-chip match, and the burst measurement script |
-| signoff/ | the configuration, the locked limits copied unchanged, and the pending list |
+| layout/ | the Magic script that draws the analog core, and its plot script |
+| signoff/ | the configurations, the locked limits copied unchanged, and the pending list |
 | doc/ | the design review table, the match tuning, and one note for each design failure met |
 | tests/ | unit tests of the measurement code, their cases, and the planted circuit fault |
 
