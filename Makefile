@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/lahra_rx.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BURST_RUN := build/signoff/lahra.sim.burst/spec/burst/tt_pin_dbm_-48.0
 
-LAYOUT := build/layout/lahra_detector.mag
+LAYOUT := build/layout/lahra_detector.mag build/layout/lahra_fbbias.mag
 
 .PHONY: all netlists layout plot burst test unit signoff clean seeds strong crossings
 all: burst
@@ -27,7 +27,7 @@ build/netlist/lahra_rx.spice: $(LEAVES:%=xschem/%.sch) $(LEAVES:%=xschem/%.sym)
 layout: $(LAYOUT)
 
 # magic writes the generated device cells next to the top cells
-$(LAYOUT): layout/lahra_core.tcl
+$(LAYOUT) &: layout/lahra_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lahra_core.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log >&2; exit 1; }

@@ -6,7 +6,9 @@ file mkdir $outdir
 snap internal
 drc off
 
-# device sizes: type w l fingers
+# device sizes: type, finger width, length, fingers; capacitors w l;
+# resistors length and folds. Fingers follow the schematic, because the
+# kit's models are binned by finger width.
 array set size {
   chain    {nfet_03v3_nvt 0.42 0.9 4}
   dummy    {nfet_03v3_nvt 0.42 0.9 1}
@@ -28,6 +30,55 @@ array set size {
   element_down {nfet_01v8_lvt 2 0.5 1}
   element_on   {nfet_01v8_lvt 0.42 0.5 1}
   element_onb  {pfet_01v8_lvt 0.42 0.5 1}
+  fb_M1  {pfet_01v8_lvt 8 2 1}
+  fb_M2  {pfet_01v8_lvt 8 2 1}
+  fb_M3  {nfet_01v8_lvt 2 4 1}
+  fb_M4  {nfet_01v8_lvt 8 4 1}
+  fb_M5  {pfet_01v8 0.42 8 1}
+  fb_M6  {nfet_01v8_lvt 1 1 1}
+  fb_M7  {nfet_01v8_lvt 0.42 1 1}
+  fb_M8  {pfet_01v8_lvt 0.8 2 1}
+  fb_M9  {pfet_01v8_lvt 1 1 1}
+  fb_M10 {nfet_01v8_lvt 3.5 0.5 1}
+  fb_M11 {pfet_01v8_lvt 0.8 2 1}
+  fb_M12 {pfet_01v8_lvt 0.42 4 1}
+  fb_M13 {nfet_01v8_lvt 0.42 1 1}
+  fb_M14 {nfet_01v8_lvt 0.42 20 1}
+  fb_M15 {pfet_01v8_lvt 0.42 2 1}
+  fb_M16 {nfet_01v8_lvt 8 2 1}
+  fb_M17 {pfet_01v8_lvt 12 2 1}
+  fb_M18 {nfet_03v3_nvt 0.42 0.9 1}
+  fb_M19 {pfet_01v8_lvt 8 2 1}
+  fb_M20 {nfet_01v8_lvt 2 4 1}
+  fb_M21 {pfet_01v8_lvt 0.42 8 1}
+  fb_M22 {pfet_01v8_lvt 0.42 1 1}
+  fb_M23 {nfet_01v8_lvt 0.42 1 1}
+  fb_M24 {pfet_01v8_lvt 0.42 1 1}
+  fb_M25 {nfet_01v8_lvt 0.42 1 1}
+  fb_M26 {pfet_01v8_lvt 1 1 1}
+  fb_M27 {nfet_01v8_lvt 1 0.5 1}
+  fb_M29 {pfet_01v8_lvt 6 2 1}
+  fb_M30 {pfet_01v8_lvt 18 2 2}
+  fb_M31 {pfet_01v8_lvt 3.2 2 1}
+  fb_M32 {pfet_01v8_lvt 1 0.5 1}
+  fb_M33 {nfet_01v8_lvt 0.42 1 1}
+  fb_M34 {nfet_01v8_lvt 0.42 0.5 1}
+  fb_M35 {nfet_01v8_lvt 2 4 1}
+  fb_M36 {pfet_01v8_lvt 0.84 4 1}
+  fb_M37 {nfet_01v8_lvt 0.42 4 1}
+  fb_M38 {nfet_01v8_lvt 0.42 4 1}
+  fb_M39 {pfet_01v8_lvt 0.42 4 1}
+  fb_M40 {pfet_01v8_lvt 0.84 4 1}
+  fb_M41 {pfet_01v8_lvt 1.68 1 1}
+  fb_M42 {pfet_01v8_lvt 1.68 1 1}
+  fb_M43 {nfet_01v8_lvt 0.42 1 1}
+  fb_M44 {nfet_01v8_lvt 0.42 1 1}
+  fb_M45 {pfet_01v8_lvt 0.42 2 1}
+  fb_M46 {pfet_01v8_lvt 0.42 4 1}
+  fb_res   {942 24}
+  fb_cb    {30 30}
+  fb_timer {30 22}
+  fb_kick  {4 4}
   pump     {8.7 8.7}
   coupling {10 10}
   hold     {5 5}
@@ -122,7 +173,7 @@ proc riser {x y chan net} {
 
 # devices
 
-# anchor r puts the right edge at cx; returns the left edge
+# anchor r puts the right edge at cx, anchor l the left edge; returns the left edge
 proc mos {name kind cx cy flip {anchor c} {guard viagl}} {
   global size geom
   lassign $size($kind) type w l nf
@@ -134,6 +185,7 @@ proc mos {name kind cx cy flip {anchor c} {guard viagl}} {
   set hw [expr {($x2 - $x1) / 2}]
   set hh [expr {($y2 - $y1) / 2}]
   if {$anchor eq "r"} { set cx [expr {$cx - $hw / 200.0}] }
+  if {$anchor eq "l"} { set cx [expr {$cx + $hw / 200.0}] }
   set x0 [expr {[u $cx] - $hw}]
   set y0 [expr {[u $cy] - $hh}]
   move to $x0 $y0
@@ -168,6 +220,7 @@ proc mos {name kind cx cy flip {anchor c} {guard viagl}} {
   dict set geom($name) top [expr {$yc + $s * $hh}]
   dict set geom($name) nf $nf
   dict set geom($name) s $s
+  dict set geom($name) right [expr {($x0 + 2 * $hw) / 200.0}]
   return [expr {$x0 / 200.0}]
 }
 
@@ -227,6 +280,7 @@ proc spine {net x chans} {
     via2 $x [track_y $c $net] $net
     reach_point $c $net $x
   }
+  return [expr {([lindex $ys 0] + [lindex $ys 1]) / 2}]
 }
 
 # tracks over every span of reached points
@@ -256,8 +310,18 @@ proc check_nets {} {
       for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
         lassign [lindex $list $j] bx1 by1 bx2 by2 bnet
         if {$bx1 >= $ax2 + $sp} break
-        if {$anet eq $bnet} continue
-        if {$by1 < $ay2 + $sp && $ay1 < $by2 + $sp && $bx1 < $ax2 + $sp && $ax1 < $bx2 + $sp} {
+        set near [expr {$by1 < $ay2 + $sp && $ay1 < $by2 + $sp && $bx1 < $ax2 + $sp && $ax1 < $bx2 + $sp}]
+        if {$anet eq $bnet} {
+          # same net: touching is fine, a gap under the spacing is a notch
+          set touch [expr {$by1 <= $ay2 && $ay1 <= $by2 && $bx1 <= $ax2 && $ax1 <= $bx2}]
+          set pads [expr {$ax2 - $ax1 < 100 && $bx2 - $bx1 < 100 && $ay2 - $ay1 < 100 && $by2 - $by1 < 100}]
+          if {$near && !$touch && $pads && $layer ne "metal3"} {
+            puts "notch $layer $anet at [expr {$bx1 / 200.0}] [expr {$by1 / 200.0}]"
+            incr bad
+          }
+          continue
+        }
+        if {$near} {
           puts "conflict $layer $anet/$bnet at [expr {$bx1 / 200.0}] [expr {$by1 / 200.0}]"
           incr bad
         }
@@ -265,6 +329,15 @@ proc check_nets {} {
     }
   }
   return $bad
+}
+
+proc new_cell {name} {
+  global shapes reach track geom
+  set shapes {}
+  array unset reach
+  array unset track
+  array unset geom
+  load $name
 }
 
 proc port_label {name x y layer index} {
@@ -298,11 +371,11 @@ proc dummy {name cx cy flip chan} {
   drop [dict get $d bx] [dict get $d by] $chan vss
 }
 
-# ---------------------------------------------------------------- detector
+# detector
 
 proc detector {} {
   global pitch_col
-  load lahra_detector
+  new_cell lahra_detector
 
   # channels: centre, then gate and element channels on each side
   channel cc 2.4 -1 {{xp1 xp2 xp3 f1 f3 f5} {yp1 yp2 op vdd f2 f4} vss vdet {rfin f6} {yn1 yn2 on f8 f10} {xn1 xn2 xn3 f7 f9}}
@@ -492,7 +565,176 @@ proc element {x y flip up down on onb gate mid side} {
   }
 }
 
+# feedback bias
+
+# a folded high-resistance poly resistor; both ends lie on the side facing chan
+proc poly_res {name kind cx cy flip a b chan} {
+  global size
+  lassign $size($kind) length folds
+  box values [u $cx] [u $cy] [u $cx] [u $cy]
+  magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l [expr {$length / double($folds)}] \
+      nx $folds snake 1 guard 1 viagl 100
+  select cell $name
+  lassign [box values] x1 y1 x2 y2
+  set hw [expr {($x2 - $x1) / 2}]
+  set hh [expr {($y2 - $y1) / 2}]
+  set x0 [expr {[u $cx] - $hw}]
+  move to $x0 [expr {[u $cy] - $hh}]
+  if {$flip} { upsidedown }
+  select clear
+  set s [expr {$flip ? -1 : 1}]
+  set yc [u $cy]
+  set near [expr {$yc - $s * ($hh - 36 - 130)}]
+  set far [expr {$yc - $s * ($hh - 36 - 562)}]
+  set mid [expr {($near + $far) / 2}]
+  set offset [expr {($folds - 1) * 83}]
+  foreach x [list [expr {[u $cx] - $offset}] [expr {[u $cx] + $offset}]] net [list $a $b] {
+    rect metal1 [expr {$x - 35}] $near [expr {$x + 35}] $far $net
+    rect viali [expr {$x - 17}] [expr {$mid - 60}] [expr {$x + 17}] [expr {$mid + 60}]
+    drop $x $near $chan $net
+  }
+  drop [expr {$x0 + 53}] [expr {$yc - $s * ($hh - 58)}] $chan vss
+}
+
+proc fbbias {} {
+  global size geom
+  new_cell lahra_fbbias
+
+  channel a -5.5 -1 {vbias su vcm vh ta tb start vr bu lk cd vcb nw cb2 tr2 vfb nb rs vss}
+  channel r -62.0 -1 {r1 r2 r3 rs vss}
+  channel b 5.5 1 {vout nb su tc ta tb start vr lk nw vcb vbias vdd tr vss vcm rl ps cu bs bu bv cs lm tr2}
+  channel c 45.9 1 {vbias ta tb vout vr vcm vss tc vdd vcb su}
+
+  set x 0.0
+  foreach {name gap g a b body} {
+    M3  0   nb   nb   vss  vss
+    M4  0.6 nb   vbias rs  vss
+    M6  0.6 nb   su   vss  vss
+    M7  0.6 su   vbias vss vss
+    M20 0.6 nb   vcm  vh   vss
+    M35 0.6 nb   vh   vss  vss
+    M23 0.6 tc   ta   vss  vss
+    M25 0.6 ta   tb   vss  vss
+    M27 0.6 tb   start vss vss
+    M10 0.6 vout vr   vss  vss
+    M43 0.6 tb   bu   vss  vss
+    M44 0.6 vr   bu   vss  vss
+    M37 0.6 lk   lk   vss  vss
+    M38 0.6 lk   cd   vss  vss
+    M13 0.6 vr   vcb  cd   vss
+    M14 0.6 nw   cd   vss  vss
+    M16 0.6 nw   nw   vss  vss
+    M33 0.6 nw   cb2  vss  vss
+    M34 0.6 start cd  cb2  vss
+    M18 1.2 vcb  tr2  vfb  vss
+  } {
+    set x [place_next $name fb_$name $x $gap 0 0 $g $a $b $body a b]
+  }
+
+  set x 0.0
+  foreach {name gap g a b body} {
+    M1  0   vbias vbias vdd vdd
+    M2  0   vbias nb   vdd  vdd
+    M5  0   vss  su    vdd  vdd
+    M29 0   vbias tr   vdd  vdd
+    M21 0   vbias tc   vdd  vdd
+    M22 0   tc   ta    vdd  vdd
+    M24 0   ta   tb    vdd  vdd
+    M26 0   tb   start vdd  vdd
+    M8  0   vbias rl   vdd  vdd
+    M9  0   vout vr    rl   vdd
+    M46 0   tb   ps    vdd  vdd
+    M11 0   vbias cu   vdd  vdd
+    M32 0   tb   bs    vdd  vdd
+    M42 0   tb   bv    bu   vdd
+    M41 0   vr   vcb   bv   vdd
+    M12 0   vr   cs    cu   vdd
+    M39 0   vr   vcb   cs   vdd
+    M36 0   vdd  lm    vdd  vdd
+    M40 0   vdd  lk    lm   vdd
+    M15 0   vbias nw   vdd  vdd
+    M17 0   vbias tr2  vdd  vdd
+    M30 1.5 vbias vss  tr   tr
+    M19 1.5 vcm  vcm   tr   vcm
+    M45 1.5 vbias vr   ps   ps
+    M31 1.5 vbias bu   bs   bs
+  } {
+    set x [place_next $name fb_$name $x $gap 35.3 0 $g $a $b $body b c]
+  }
+
+  # reference resistors below the nmos row, reached from their own channel
+  set x 11.94
+  foreach {name a b} {R1 r1 rs R2 r2 r1 R3 r3 r2 R4 vss r3} {
+    poly_res $name fb_res $x -40.96 0 $a $b r
+    set x [expr {$x + 23.0}]
+  }
+
+  # the timer and kick capacitors at the left, over the devices they load; C_B as 27 units in six columns
+  set units {}
+  for {set k 10} {$k <= 36} {incr k} { lappend units C$k }
+  set pitch 34.0
+  set edge 56.6
+  set k 0
+  foreach name $units {
+    set column [expr {$k % 6}]
+    set row [expr {$k / 6}]
+    mim $name fb_cb [expr {($column + 1) * $pitch + 15.93}] [expr {$edge + $row * $pitch + 15.2}] 0 vcb vss c c
+    incr k
+  }
+  mim C1 fb_kick 12.93 [expr {$edge + 2.2}] 0 vdd su c c
+  mim C2 fb_timer 15.93 [expr {$edge + $pitch + 11.2}] 0 tc vss c c
+  mim C3 fb_timer 15.93 [expr {$edge + 2 * $pitch + 11.2}] 0 tc vss c c
+
+  set x -2.0
+  foreach {net chans} {
+    vbias {a b c}
+    su    {a b c}
+    vcm   {a b c}
+    vss   {r a b c}
+    rs    {r a}
+    nb    {a b}
+    ta    {a b c}
+    tb    {a b c}
+    start {a b}
+    vr    {a b c}
+    bu    {a b}
+    lk    {a b}
+    vcb   {a b c}
+    nw    {a b}
+    tr2   {a b}
+    tc    {b c}
+    vout  {b c}
+    vdd   {b c}
+  } {
+    set spine_y($net) [spine $net [u $x] $chans]
+    set spine_x($net) [u $x]
+    set x [expr {$x - 0.8}]
+  }
+  buses
+
+  global reach
+  set i 1
+  foreach net {vout vbias vcm vfb start vdd vss} {
+    if {[info exists spine_x($net)]} {
+      port_label $net $spine_x($net) $spine_y($net) metal2 $i
+    } else {
+      port_label $net [lindex [lsort -integer $reach(a,$net)] 0] [track_y a $net] metal3 $i
+    }
+    incr i
+  }
+  finish lahra_fbbias
+}
+
+# place a device with its left edge gap um right of x, wire it, return its right edge
+proc place_next {name kind x gap y flip g a b body sdchan gchan} {
+  global geom
+  mos $name $kind [expr {$x + $gap}] $y $flip l
+  wire $name $g $a $b $body $sdchan $gchan
+  return [dict get $geom($name) right]
+}
+
 detector
+fbbias
 
 cd $outdir
 writeall force

@@ -428,25 +428,3 @@ C {lab_pin.sym} 620 6120 0 1 {name=l249 lab=tr2}
 C {lab_pin.sym} 580 6150 0 0 {name=l250 lab=vcb}
 C {lab_pin.sym} 620 6180 0 1 {name=l251 lab=vfb}
 C {lab_pin.sym} 620 6150 0 1 {name=l252 lab=vss}
-T {wire loads} 0 6550 0 0 0.3 0.3 {}
-C {capa.sym} 0 6700 0 0 {name=cw_vbias value=5f}
-C {lab_pin.sym} 0 6670 0 0 {name=l253 lab=vbias}
-C {lab_pin.sym} 0 6730 0 0 {name=l254 lab=vss}
-C {capa.sym} 600 6700 0 0 {name=cw_vr value=3f}
-C {lab_pin.sym} 600 6670 0 0 {name=l255 lab=vr}
-C {lab_pin.sym} 600 6730 0 0 {name=l256 lab=vss}
-C {capa.sym} 1200 6700 0 0 {name=cw_vcb value=5f}
-C {lab_pin.sym} 1200 6670 0 0 {name=l257 lab=vcb}
-C {lab_pin.sym} 1200 6730 0 0 {name=l258 lab=vss}
-C {capa.sym} 1800 6700 0 0 {name=cw_nb value=3f}
-C {lab_pin.sym} 1800 6670 0 0 {name=l259 lab=nb}
-C {lab_pin.sym} 1800 6730 0 0 {name=l260 lab=vss}
-C {capa.sym} 2400 6700 0 0 {name=cw_vcm value=10f}
-C {lab_pin.sym} 2400 6670 0 0 {name=l261 lab=vcm}
-C {lab_pin.sym} 2400 6730 0 0 {name=l262 lab=vss}
-C {capa.sym} 3000 6700 0 0 {name=cw_tc value=3f}
-C {lab_pin.sym} 3000 6670 0 0 {name=l263 lab=tc}
-C {lab_pin.sym} 3000 6730 0 0 {name=l264 lab=vss}
-C {capa.sym} 0 7000 0 0 {name=cw_start value=10f}
-C {lab_pin.sym} 0 6970 0 0 {name=l265 lab=start}
-C {lab_pin.sym} 0 7030 0 0 {name=l266 lab=vss}
