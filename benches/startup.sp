@@ -10,9 +10,17 @@ xmatch src rfin 0 lahra_lmatch
 xdut rfin rx_clk rx_data vdd vlogic 0 lahra_rx
 xflop rx_clk rx_data 0 0 vlogic vlogic q sky130_fd_sc_hd__dfxtp_1
 
+* worst coupled detector gate against vg, and a time stamp while it is more than 1 mV off
+bgate gate_worst 0 v=max(max(max(max(abs(v(xdut.xdet.g2)-v(xdut.xdet.vg)), abs(v(xdut.xdet.g3)-v(xdut.xdet.vg))),
++ max(abs(v(xdut.xdet.g4)-v(xdut.xdet.vg)), abs(v(xdut.xdet.g5)-v(xdut.xdet.vg)))),
++ max(max(abs(v(xdut.xdet.g6)-v(xdut.xdet.vg)), abs(v(xdut.xdet.g7)-v(xdut.xdet.vg))),
++ max(abs(v(xdut.xdet.g8)-v(xdut.xdet.vg)), abs(v(xdut.xdet.g9)-v(xdut.xdet.vg))))),
++ max(max(abs(v(xdut.xdet.g10)-v(xdut.xdet.vg)), abs(v(xdut.xdet.g11)-v(xdut.xdet.vg))), abs(v(xdut.xdet.g12)-v(xdut.xdet.vg))))
+bgate_out gate_out 0 v={v(gate_worst) > 1m ? time : 0}
+
 .control
 set num_threads=1
-save vdd xdut.vout xdut.xdec.cmp xdut.xbias.vcb xdut.vbias xdut.start xdut.xamp.gp xdut.xamp.gn
+save vdd gate_worst gate_out xdut.vout xdut.xdec.cmp xdut.xbias.vcb xdut.vbias xdut.start xdut.xamp.gp xdut.xamp.gn
 tran 10u 20m 0 10u uic
 meas tran vfinal avg v(xdut.vout) from=19m to=20m
 meas tran vlate avg v(xdut.vout) from=18m to=19m
@@ -55,7 +63,21 @@ meas tran gatefinal find gate_diff at=20m
 let gate_offset_mv = gatefinal*1e3
 echo "gate_offset_mv = $&gate_offset_mv"
 
+* detector gates within 1 mV of vg
+let gate_last = -1
+meas tran gate_last max v(gate_out) from=0 to=20m
+meas tran gate_worst_end find v(gate_worst) at=20m
+if gate_last < 0
+  echo "startup: no detector gate measure"
+  quit 1
+end
+let detector_gate_mv = gate_worst_end*1e3
+echo "detector_gate_mv = $&detector_gate_mv"
+
 let settle = tcmp
+if gate_last > settle
+  let settle = gate_last
+end
 if tup > settle
   let settle = tup
 end
@@ -76,6 +98,9 @@ if cmpend > half
   let settle_ms = 20
 end
 if abs(gatefinal) > gate_band
+  let settle_ms = 20
+end
+if gate_worst_end > 1m
   let settle_ms = 20
 end
 if startend > half
