@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/lahra_rx.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BURST_RUN := build/signoff/lahra.sim.burst/spec/burst/tt_pin_dbm_-48.0
 
-LAYOUT := build/layout/lahra_detector.mag build/layout/lahra_fbbias.mag
+LAYOUT := build/layout/lahra_detector.mag build/layout/lahra_fbbias.mag build/layout/lahra_bbamp.mag
 
 .PHONY: all netlists layout plot burst test unit signoff clean seeds strong crossings
 all: burst

@@ -75,6 +75,26 @@ array set size {
   fb_M44 {nfet_01v8_lvt 0.42 1 1}
   fb_M45 {pfet_01v8_lvt 0.42 2 1}
   fb_M46 {pfet_01v8_lvt 0.42 4 1}
+  am_M1  {pfet_01v8_lvt 40 2 1}
+  am_M2  {pfet_01v8_lvt 40 2 1}
+  am_M3  {nfet_01v8_lvt 40 1 1}
+  am_M4  {nfet_01v8_lvt 35 1 1}
+  am_M5  {pfet_01v8_lvt 22 2 4}
+  am_M6  {pfet_01v8_lvt 0.42 4 1}
+  am_M7  {pfet_01v8_lvt 0.42 4 1}
+  am_M8  {pfet_01v8_lvt 0.42 4 1}
+  am_M9  {pfet_01v8_lvt 0.42 4 1}
+  am_M10 {nfet_01v8_lvt 1 0.5 1}
+  am_M11 {pfet_01v8_lvt 1 0.5 1}
+  am_M12 {nfet_01v8_lvt 1 0.5 1}
+  am_M13 {pfet_01v8_lvt 1 0.5 1}
+  am_M14 {pfet_01v8_lvt 0.42 1 1}
+  am_M15 {nfet_01v8_lvt 0.42 1 1}
+  am_M16 {pfet_01v8_lvt 0.42 20 1}
+  am_M17 {nfet_01v8_lvt 4 1 1}
+  am_M18 {nfet_01v8_lvt 0.42 4 1}
+  am_M19 {pfet_01v8_lvt 0.42 4 1}
+  am_cin {30 25}
   fb_res   {942 24}
   fb_cb    {30 30}
   fb_timer {30 22}
@@ -733,8 +753,101 @@ proc place_next {name kind x gap y flip g a b body sdchan gchan} {
   return [dict get $geom($name) right]
 }
 
+# amplifier
+
+proc bbamp {} {
+  global geom
+  new_cell lahra_bbamp
+
+  channel a -21.5 -1 {vfb vout vss ec vctl startb}
+  channel b 21.5 1 {start {vfb} ec tail vout vcm ep en gp gn startb vctl vdd vss}
+  channel c 74.94 1 {vbias vctl startb start gp gn inp inn}
+
+  # nmos row: the mirror interleaved as ABBA under the pair
+  set x 0.0
+  foreach {name kind gap g a b body} {
+    M17  am_M17 0   ec   ec   vss  vss
+    M18  am_M18 0.6 ec   vctl vss  vss
+    M15  am_M15 0.6 start startb vss vss
+    M3A  am_M3  4.0 vfb  vfb  vss  vss
+    M4A  am_M4  0.6 vfb  vout vss  vss
+    M4B  am_M4  0.6 vfb  vout vss  vss
+    M3B  am_M3  0.6 vfb  vfb  vss  vss
+  } {
+    set x [place_next $name $kind $x $gap 0 0 $g $a $b $body a b]
+  }
+
+  # pmos row: tail and vdd-well devices, vcm-well devices, then the pair as ABBA
+  set x 0.0
+  foreach {name kind gap g a b body} {
+    M5   am_M5  0   vbias tail vdd  vdd
+    M14  am_M14 0   start startb vdd vdd
+    M16  am_M16 0   vbias ec  vdd  vdd
+    M6   am_M6  1.5 vctl ep   vcm  vcm
+    M7   am_M7  0   vctl gp   ep   vcm
+    M8   am_M8  0   vctl en   vcm  vcm
+    M9   am_M9  0   vctl gn   en   vcm
+    M19  am_M19 0   vctl vctl vcm  vcm
+    M11  am_M11 0   startb gp vcm  vcm
+    M13  am_M13 0   startb gn vcm  vcm
+  } {
+    set x [place_next $name $kind $x $gap 53.42 0 $g $a $b $body b c]
+  }
+  set gap_x [expr {$x + 0.5}]
+  set x [expr {$x + 2.8}]
+  foreach {name kind gap g a b body} {
+    M1A  am_M1  0   gp   vout tail vcm
+    M2A  am_M2  0   gn   vfb  tail vcm
+    M2B  am_M2  0   gn   vfb  tail vcm
+    M1B  am_M1  0   gp   vout tail vcm
+    M10  am_M10 1.5 start gp  vcm  vss
+    M12  am_M12 0.6 start gn  vcm  vss
+  } {
+    set x [place_next $name $kind $x $gap 53.42 0 $g $a $b $body b c]
+  }
+
+  # input capacitors over the pair, alternating sides
+  set x [expr {$gap_x - 0.5}]
+  foreach {name top bottom} {C1 inp gp C3 inn gn C4 inn gn C2 inp gp} {
+    mim $name am_cin [expr {$x + 15.93}] 96.0 0 $top $bottom c c
+    set x [expr {$x + 34.0}]
+  }
+
+  # the pair's gates join their channels beside the pair, away from the left spine
+  spine gp [u $gap_x] {b c}
+  spine gn [u [expr {$gap_x + 0.8}]] {b c}
+
+  set x -2.0
+  foreach {net chans} {
+    vfb    {a b}
+    vout   {a b}
+    ec     {a b}
+    vctl   {a b c}
+    startb {a b c}
+    start  {b c}
+  } {
+    set spine_y($net) [spine $net [u $x] $chans]
+    set spine_x($net) [u $x]
+    set x [expr {$x - 0.8}]
+  }
+  buses
+
+  global reach
+  set i 1
+  foreach {net chan} {inp c inn c vbias c vcm b start - vout - vfb - vdd b vss a} {
+    if {$chan eq "-"} {
+      port_label $net $spine_x($net) $spine_y($net) metal2 $i
+    } else {
+      port_label $net [lindex [lsort -integer $reach($chan,$net)] 0] [track_y $chan $net] metal3 $i
+    }
+    incr i
+  }
+  finish lahra_bbamp
+}
+
 detector
 fbbias
+bbamp
 
 cd $outdir
 writeall force

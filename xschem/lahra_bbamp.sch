@@ -148,23 +148,3 @@ C {lab_pin.sym} 1820 2220 0 1 {name=l81 lab=vcm}
 C {lab_pin.sym} 1780 2250 0 0 {name=l82 lab=vctl}
 C {lab_pin.sym} 1820 2280 0 1 {name=l83 lab=vctl}
 C {lab_pin.sym} 1820 2250 0 1 {name=l84 lab=vcm}
-T {wire loads} 0 2650 0 0 0.3 0.3 {}
-C {capa.sym} 0 2800 0 0 {name=cw_gp value=50f}
-T {bottom plate of cs and the gate wire} 40 2740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 2770 0 0 {name=l85 lab=gp}
-C {lab_pin.sym} 0 2830 0 0 {name=l86 lab=vss}
-C {capa.sym} 600 2800 0 0 {name=cw_gn value=50f}
-C {lab_pin.sym} 600 2770 0 0 {name=l87 lab=gn}
-C {lab_pin.sym} 600 2830 0 0 {name=l88 lab=vss}
-C {capa.sym} 1200 2800 0 0 {name=cw_tail value=5f}
-C {lab_pin.sym} 1200 2770 0 0 {name=l89 lab=tail}
-C {lab_pin.sym} 1200 2830 0 0 {name=l90 lab=vss}
-C {capa.sym} 1800 2800 0 0 {name=cw_vout value=5f}
-C {lab_pin.sym} 1800 2770 0 0 {name=l91 lab=vout}
-C {lab_pin.sym} 1800 2830 0 0 {name=l92 lab=vss}
-C {capa.sym} 2400 2800 0 0 {name=cw_vfb value=5f}
-C {lab_pin.sym} 2400 2770 0 0 {name=l93 lab=vfb}
-C {lab_pin.sym} 2400 2830 0 0 {name=l94 lab=vss}
-C {capa.sym} 3000 2800 0 0 {name=cw_vctl value=3f}
-C {lab_pin.sym} 3000 2770 0 0 {name=l95 lab=vctl}
-C {lab_pin.sym} 3000 2830 0 0 {name=l96 lab=vss}
