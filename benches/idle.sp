@@ -39,8 +39,5 @@ echo "pair_vsd_out_mv = $&pair_vsd_out_mv"
 echo "pair_vsd_fb_mv = $&pair_vsd_fb_mv"
 echo "cmp_peak_mv = $&cmp_high_mv"
 echo "vcm_mv = $&vcm_mv"
-op
-let tail_na = @m.xdut.xamp.xm5.msky130_fd_pr__pfet_01v8_lvt[id]*1e9
-echo "tail_na = $&tail_na"
 .endc
 .end

@@ -6,7 +6,7 @@ The analog core is drawn by one Magic Tcl script, ``layout/lahra_core.tcl``, whi
 Drawing scheme
 --------------
 
-Devices stand in rows with their gate contacts on the side away from the block's axis and their diffusion strips on the side towards it. Between rows lie routing channels of horizontal metal3 tracks at 0.8 um pitch, one net a track or several nets on one track where their spans do not overlap. Each diffusion strip, gate strap and guard-ring contact drops in metal1 straight to its track and meets it with a via1 and via2 stack. Capacitor plates reach their tracks through metal2 risers, which cross the device rows freely because the rows carry no metal2. A spine of metal2 risers at the left edge joins the channels of both halves for the shared nets (vg, vss, vdd, start, startb, ctln, ctlp, vbias, vdet).
+Devices stand in rows with their gate contacts on one side and their diffusion strips on the other, which in the detector faces its axis. Between rows lie routing channels of horizontal metal3 tracks at 0.8 um pitch, one net a track or several nets on one track where their spans do not overlap. Each diffusion strip, gate strap and guard-ring contact drops in metal1 straight to its track and meets it with a via1 and via2 stack. Capacitor plates reach their tracks through metal2 risers, which cross the device rows freely because the rows carry no metal2. A spine of metal2 risers at each block's left edge joins the channels for the nets that several channels carry.
 
 Before DRC the script compares every wire it painted on metal1 to metal4 with the wires of other nets and prints the number of shorts or spacing errors as "net conflicts", which must be zero.
 
@@ -37,38 +37,82 @@ The matched structures are drawn as follows.
 - Every pump, coupling and hold capacitor of the positive chain has its negative partner at the mirrored position in the same column, with its plates reached from the same side. C11 has no positive partner, because the first positive device takes its gate from vg, and the input tuning capacitor C22 stands alone at the end of the negative coupling row. C16 keeps the reversed plates of the schematic.
 - The gate bias elements repeat the same four devices in the same order in every column, the pmos pair sharing one n-well on vg.
 
+Feedback bias
+-------------
+
+lahra_fbbias is drawn on one side of its channels. From the bottom up it holds the four folded reference resistors (res_high_po_0p35, 24 folds each) with a channel of their own, the nmos row, the pmos row and the capacitor field. The pmos with wells on vdd share one n-well, and the four with wells on other nets (tr, vcm, ps, bs) stand at the end of the row in wells of their own. A spine at the left joins the channels.
+
+C_B is an array of 27 cap_mim_m3_1 units of 30 x 30 um in six columns, every unit with its top plate on vcb and its bottom plate on vss, so the risers of a column share one net each. The start timer's two 30 x 22 um units and the 4 x 4 um kick capacitor stand in a column of their own at the left, over the devices they load.
+
+Every device keeps the finger count and finger width of its schematic, because the kit's models are binned by finger width (doc/failure-bias-layout.rst).
+
+Amplifier
+---------
+
+lahra_bbamp has an nmos row with the mirror and a pmos row with the tail, the gate bias elements and the pair, and the four input capacitors above. The matched structures are drawn as follows.
+
+- The input pair is a common-centroid row of four 40 um fingers in the order M1, M2, M2, M1, in one n-well on vcm, with the tail on one track below it. gp and gn rise to the capacitor channel beside the pair, so that neither runs to the spine at the left edge.
+- The mirror is drawn in the same order, M3, M4, M4, M3.
+- The input capacitors alternate C1, C3, C4, C2, so that each input has one capacitor on each side of the centre of the row.
+
 Results
 -------
 
-Run by ``signoff run signoff/lahra_detector.toml`` on the extracted detector:
+Run by ``signoff run signoff/lahra_CELL.toml`` on each extracted block:
 
-==========================  ==============================
-check                       result
-==========================  ==============================
-Magic DRC, full rules       no violation
-KLayout DRC (sky130A_mr)    no violation
-LVS (netgen)                match
-area                        168.8 x 90.8 um, 15,327 um2
-extracted wiring            964 fF in all
-==========================  ==============================
+==========================  ==================  ==================  ==================
+check                       lahra_detector      lahra_fbbias        lahra_bbamp
+==========================  ==================  ==================  ==================
+Magic DRC, full rules       no violation        no violation        no violation
+KLayout DRC (sky130A_mr)    no violation        no violation        no violation
+LVS (netgen)                match               match               match
+size                        168.8 x 90.8 um     251.8 x 288.4 um    212.1 x 134.4 um
+area                        15,327 um2          72,608 um2          28,510 um2
+extracted wiring            964 fF              3,187 fF            906 fF
+==========================  ==================  ==================  ==================
 
-The row r0_chain holds the zero-bias resistance of one chain device to the plan's 150 to 300 kOhm. Its bench, ``benches/detector_block.sp``, drives the detector alone with vbias from a copy of the reference in lahra_fbbias, so that the current follows the corners as in the receiver, and start held low. Figures of the detector_block bench, extracted and schematic:
+Each block has one row on a bench that holds it alone. The benches take vbias (and for the amplifier vcm) from copies of the reference and of the vcm replica in lahra_fbbias, made of kit devices in the deck, so that the bias follows the corners as in the receiver.
 
-=========  ===================  ===================  ==================  ==================
-corner     R0 extracted (kOhm)  R0 schematic (kOhm)  Cin extracted (fF)  Cin schematic (fF)
-=========  ===================  ===================  ==================  ==================
-tt         200.5                200.6                282                 136
-ss_cold    294.2                294.3                300                 152
-ff_hot     150.6                151.2                266                 121
-sf_cold    268.9                269.0                280                 132
-fs_cold    209.9                210.0                284                 139
-=========  ===================  ===================  ==================  ==================
+=============  =====================  ======================================================
+row            bench                  limit
+=============  =====================  ======================================================
+r0_chain       detector_block         R0 of one chain device, 150 to 300 kOhm
+start_window   bias_start             start line falls 1 to 4 ms after the supply ramp
+amp_noise      amplifier_block        input-referred noise, 100 Hz to 200 kHz, at most 150 uV
+=============  =====================  ======================================================
 
-The schematic column has no wire loads. ff_hot meets the lower bound by 0.4%.
+Figures of these benches at the five corners, extracted and on the schematic without wire loads:
+
+==========================  =======  =======  =======  =======  =======
+figure                      tt       ss_cold  ff_hot   sf_cold  fs_cold
+==========================  =======  =======  =======  =======  =======
+R0, extracted (kOhm)        200.5    294.2    150.6    268.9    209.9
+R0, schematic (kOhm)        200.6    294.3    151.2    269.0    210.0
+start, extracted (ms)       2.38     3.76     1.40     3.07     2.18
+start, schematic (ms)       2.22     3.26     1.33     2.66     2.03
+noise, extracted (uV)       120.0    127.9    119.6    138.5    115.6
+noise, schematic (uV)       115.1    122.7    115.7    132.6    111.3
+gain at 1 kHz, extr. (dB)   25.9     25.6     25.6     25.6     24.8
+Cin at rfin, extr. (fF)     282      300      266      280      284
+Cin at rfin, sch. (fF)      136      152      121      132      139
+==========================  =======  =======  =======  =======  =======
+
+R0 at ff_hot meets the lower bound by 0.4%, and the start line at ss_cold meets its upper bound by 6%. Magic extracts 218 fF on gp and 213 fF on gn, against the 50 fF estimated. Of the 218 fF on gp, 135 fF lies between the plates of the input capacitors, in parallel with them, and 41 fF goes to vss. Against the schematic without wire loads the amplifier loses 0.5 dB of gain and its noise rises by 4%.
+
+The planted layout faults and the rows that catch them:
+
+=====================================  ===============  =============================================
+patch                                  caught by        figure under the fault
+=====================================  ===============  =============================================
+tests/faults/chain_length_short.patch  r0_chain         R0 of 5.2 to 6.2 kOhm
+tests/faults/kick_cap_far.patch        start_window     4.53 ms at ss_cold
+tests/faults/input_cap_short.patch     amp_noise        240 to 463 uV
+=====================================  ===============  =============================================
+
+Detector input capacitance
+--------------------------
 
 The extracted capacitance at rfin is 123 fF, against the 149 fF estimated for it. The estimate of 19 fF on each coupled node (xp1 to xn3) was high as well, because a MIM bottom plate carries far less than the assumed 12%. With the amplifier connected (detector_r0 bench of signoff/lahra.toml at tt), the input capacitance at the carrier is 284 fF extracted against 385 fF on the schematic with its estimates, so the input match, tuned to the estimates, must be retuned to the extracted detector.
-
-The planted fault ``tests/faults/chain_length_short.patch`` draws the chain natives at L 0.5 um. It is caught by r0_chain, whose R0 falls to 5 to 6 kOhm.
 
 Plot
 ----

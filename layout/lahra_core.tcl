@@ -1,7 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lahra_core.tcl
-
 set outdir build/layout
-if {[info exists env(LAYOUT_DIR)]} { set outdir $env(LAYOUT_DIR) }
 file mkdir $outdir
 snap internal
 drc off

@@ -30,7 +30,7 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-All figures below are from the schematic (xschem netlists with estimated wire loads, no layout yet), made by `signoff run signoff/lahra.toml` on this commit's circuits. Nothing is extracted and nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+All figures below are from the schematic (xschem netlists with estimated wire loads), made by `signoff run signoff/lahra.toml` before the analog core was drawn. The detector, amplifier and feedback bias are now drawn and every row runs on their extracted layouts; doc/layout.rst gives their own rows and figures. Nothing is extracted and nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
