@@ -25,8 +25,17 @@ xflop rx_clk rx_data 0 0 vlogic vlogic q sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save env xdut.xdec.cmp xdut.clk_lv xdut.data_lv rx_clk rx_data xdut.op xdut.on
+save env xdut.xdec.cmp xdut.clk_lv xdut.data_lv rx_clk rx_data xdut.op xdut.on xdut.xdet.vg
 tran 10n 235u 0 0.12n
+
+* a failed operating point falls back to a transient op, which can settle with the reference off
+let vg_start = -1
+meas tran vg_start find v(xdut.xdet.vg) at=0
+if vg_start < 0.1
+  echo "the bias did not start: vg at 0 is $&vg_start V"
+  quit 1
+end
+
 let dpeak = v(xdut.op) - v(xdut.on)
 meas tran vpeak max dpeak from=20u to=60u
 let peak_mv = vpeak*1e3

@@ -24,11 +24,11 @@ xbias vout vbias vcm vfb start vdd 0 lahra_fbbias
 
 bdet det 0 v=v(op)-v(on)
 bdiff diff 0 v=v(xamp.gp)-v(xamp.gn)
-.save v(det) v(diff) v(xdet.vdet) v(xdet.g2) v(xdet.g3) v(xdet.g4) v(xdet.g5) v(xdet.g6) v(xdet.g7)
+.save v(det) v(diff) v(xdet.vg) v(xdet.vdet) v(xdet.g2) v(xdet.g3) v(xdet.g4) v(xdet.g5) v(xdet.g6) v(xdet.g7)
 + v(xdet.g8) v(xdet.g9) v(xdet.g10) v(xdet.g11) v(xdet.g12)
 
 * see ocvs for the tolerances
-.options gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8
+.options gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-7
 .param tmax={pin_dbm > -30 ? 0.5n : 0.1n}
 .tran 0.1n {tstop} 0 {tmax}
 
@@ -38,6 +38,14 @@ bdiff diff 0 v=v(xamp.gp)-v(xamp.gn)
 .control
 set num_threads=1
 run
+
+* a failed operating point falls back to a transient op, which can settle with the reference off
+let vg_start = -1
+meas tran vg_start find v(xdet.vg) at=0
+if vg_start < 0.1
+  echo "the bias did not start: vg at 0 is $&vg_start V"
+  quit 1
+end
 
 let peak = -1
 let cpeak = -1

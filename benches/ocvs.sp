@@ -16,12 +16,12 @@ xbias vout vbias vcm vfb start vdd 0 lahra_fbbias
 
 bdet det 0 v=v(op)-v(on)
 bdiff diff 0 v=v(xamp.gp)-v(xamp.gn)
-.save v(det) v(diff)
+.save v(det) v(diff) v(xdet.vg)
 
 * the rectified output is a small dc on a large carrier, so the tolerances are tight. At the
 * project's reltol of 1e-4 the pA nodes of the gate bias drift by mV and the output reads 20 %
-* low; vntol below 10 nV stalls the operating point on the same nodes.
-.options gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8
+* low; vntol of 10 nV stalls the operating point at sf_cold.
+.options gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-7
 .tran 0.1n {tstop} 0 0.1n
 
 .csparam tstop={tstop}
@@ -30,6 +30,14 @@ bdiff diff 0 v=v(xamp.gp)-v(xamp.gn)
 .control
 set num_threads=1
 run
+
+* a failed operating point falls back to a transient op, which can settle with the reference off
+let vg_start = -1
+meas tran vg_start find v(xdet.vg) at=0
+if vg_start < 0.1
+  echo "the bias did not start: vg at 0 is $&vg_start V"
+  quit 1
+end
 
 * settling, a quarter of the run apart
 let early_start = 0.75*tstop - 1u
