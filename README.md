@@ -54,7 +54,7 @@ Further figures of the same run at tt: tail current 80 nA, tail Vsd 205 mV, pair
 
 ## Tools
 
-The project needs, on the PATH: xschem, ngspice, GNU make, python3 (numpy, scipy and pytest, which .ci/run installs from PyPI), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which is printed at the end of every test run.
+The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy, scipy and pytest, which .ci/run installs from PyPI), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. `make plot` also needs KLayout. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which is printed at the end of every test run.
 
 ## Use
 
