@@ -29,7 +29,7 @@ layout: $(LAYOUT)
 # magic writes the generated device cells next to the top cells
 $(LAYOUT) &: layout/lahra_core.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lahra_core.tcl > build/layout/magic.log 2>&1 \
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lahra_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log >&2; exit 1; }
 	@grep -E '^lahra_[a-z]+: ' build/layout/magic.log
 	@test -f $@

@@ -209,6 +209,7 @@ proc mos {name kind cx cy flip {anchor c} {guard viagl}} {
   if {$flip} { upsidedown }
   select clear
 
+  # contact offsets of the generator's cells, in internal units
   set p [string match pfet* $type]
   set margin [expr {[string match *03v3* $type] ? 48 : 36}]
   set dcy [expr {$p ? -36 : -31}]
@@ -234,8 +235,6 @@ proc mos {name kind cx cy flip {anchor c} {guard viagl}} {
     dict set geom($name) bx [expr {$x0 + 2 * $hw - $margin - 17}]
   }
   dict set geom($name) by [expr {$yc - $s * ($hh - $margin - 22)}]
-  dict set geom($name) top [expr {$yc + $s * $hh}]
-  dict set geom($name) nf $nf
   dict set geom($name) s $s
   dict set geom($name) right [expr {($x0 + 2 * $hw) / 200.0}]
   return [expr {$x0 / 200.0}]
@@ -375,6 +374,7 @@ proc finish {cell} {
   set errors [drc list count total]
   puts "$cell: [expr {($x2 - $x1) / 200.0}] x [expr {($y2 - $y1) / 200.0}] um, drc $errors, net conflicts $bad"
   drc off
+  if {$errors > 0 || $bad > 0} { error "$cell is not clean" }
   gds write [file join $outdir $cell.gds]
 }
 
@@ -391,7 +391,7 @@ proc dummy {name cx cy flip chan} {
 # detector
 
 proc detector {} {
-  global pitch_col
+  global pitch_col size
   new_cell lahra_detector
 
   # channels: centre, then gate and element channels on each side
@@ -418,7 +418,7 @@ proc detector {} {
   for {set i 1} {$i <= 6} {incr i} {
     set x [expr {($i - 1) * $pitch_col}]
     mos M$i chain $x $chain_y 0
-    set g [expr {$i == 1 ? "vg" : "g[expr {$i}]"}]
+    set g [expr {$i == 1 ? "vg" : "g$i"}]
     wire M$i $g [lindex $pnodes [expr {$i - 1}]] [lindex $pnodes $i] vss cc g1p -1.0
     set j [expr {$i + 6}]
     mos M$j chain $x -$chain_y 1
@@ -463,7 +463,6 @@ proc detector {} {
       lassign $c name kind top bottom
       set x [expr {($i - 1) * $pitch_col}]
       # every row-two capacitor puts its left edge at the same place in its column
-      global size
       set w [lindex $size($kind) 0]
       set hw [expr {($w * 200 + 372) / 400.0}]
       set hh [expr {($w * 200 + 80) / 400.0}]
@@ -614,7 +613,6 @@ proc poly_res {name kind cx cy flip a b chan} {
 }
 
 proc fbbias {} {
-  global size geom
   new_cell lahra_fbbias
 
   channel a -5.5 -1 {vbias su vcm vh ta tb start vr bu lk cd vcb nw cb2 tr2 vfb nb rs vss}
@@ -753,7 +751,6 @@ proc place_next {name kind x gap y flip g a b body sdchan gchan} {
 # amplifier
 
 proc bbamp {} {
-  global geom
   new_cell lahra_bbamp
 
   channel a -21.5 -1 {vfb vout vss ec vctl startb}
@@ -842,10 +839,15 @@ proc bbamp {} {
   finish lahra_bbamp
 }
 
-detector
-fbbias
-bbamp
-
-cd $outdir
-writeall force
+# magic carries on after a script error, so stop it here
+if {[catch {
+  detector
+  fbbias
+  bbamp
+  cd $outdir
+  writeall force
+} message]} {
+  puts stderr "layout: $message"
+  exit 1
+}
 quit -noprompt
