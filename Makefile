@@ -26,13 +26,15 @@ build/netlist/lahra_rx.spice: $(LEAVES:%=xschem/%.sch) $(LEAVES:%=xschem/%.sym)
 
 layout: $(LAYOUT)
 
-# magic writes the generated device cells next to the top cells
+# magic writes the generated device cells next to the top cells, and exits 0
+# after an error in the script itself, so its log is read too
 $(LAYOUT) &: layout/lahra_core.tcl
-	@mkdir -p build/layout
+	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lahra_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@! grep -E '^(Error parsing|layout: )' build/layout/magic.log >&2
 	@grep -E '^lahra_[a-z]+: ' build/layout/magic.log
-	@test -f $@
+	@for file in $(LAYOUT); do test -f $$file || { echo "magic wrote no $$file" >&2; exit 1; }; done
 
 plot: $(LAYOUT)
 	PLOT_GDS="$(LAYOUT:.mag=.gds)" klayout -zz -r layout/plot.py -rd out=doc/layout.png
