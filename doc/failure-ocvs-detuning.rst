@@ -26,3 +26,10 @@ worst corner is ff_hot again.
 The bottom-plate estimate (12 % of each coupling capacitor) now sets
 the tuning, so the match must be checked against the extracted
 capacitance at rfin before the layout is accepted.
+
+Extracted detector
+------------------
+
+The bottom plates carry far less than the estimate. With the extracted detector the input at the carrier is 284 fF and 24.5 kOhm at tt, against 385 fF and 22.0 kOhm on the schematic with its wire loads (detector_r0 bench, amplifier and bias connected). The match, tuned to the estimate, then delivers 12% of the available power at tt and ff_hot instead of 55% and 66% (from those impedances and benches/lmatch.spice), and the ocvs bench gives 0.21 mV/nW at tt (extracted core), while at ff_hot the output does not settle within the run.
+
+The match has not been retuned yet. Either the two inductors are chosen again for the extracted input, or about 100 fF is added at rfin, for example by growing the tuning capacitor C22 from 7 x 7 um to about 10 x 10 um, which keeps the present inductors.

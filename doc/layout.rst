@@ -112,7 +112,7 @@ tests/faults/input_cap_short.patch     amp_noise        240 to 463 uV
 Detector input capacitance
 --------------------------
 
-The extracted capacitance at rfin is 123 fF, against the 149 fF estimated for it. The estimate of 19 fF on each coupled node (xp1 to xn3) was high as well, because a MIM bottom plate carries far less than the assumed 12%. With the amplifier connected (detector_r0 bench of signoff/lahra.toml at tt), the input capacitance at the carrier is 284 fF extracted against 385 fF on the schematic with its estimates, so the input match, tuned to the estimates, must be retuned to the extracted detector.
+The extracted capacitance at rfin is 123 fF, against the 149 fF estimated for it. The estimate of 19 fF on each coupled node (xp1 to xn3) was high as well, because a MIM bottom plate carries far less than the assumed 12%. With the amplifier connected (detector_r0 bench of signoff/lahra.toml at tt), the input capacitance at the carrier is 284 fF extracted against 385 fF on the schematic with its estimates, so the input match, tuned to the estimates, must be retuned to the extracted detector. The ocvs bench gives 0.21 mV/nW at tt on the extracted core (doc/failure-ocvs-detuning.rst).
 
 Plot
 ----
