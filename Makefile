@@ -58,7 +58,7 @@ clean:
 
 # runs too long for ci; each writes its record under doc/runs, failures too, and fails at the end if a run did
 CROSSINGS := ff_hot_low,ss_cold_high,ss_cold_rclow,ff_hot_rchigh,sf_cold_rchigh,sf_cold_rclow,fs_cold_rchigh,fs_cold_rclow,sf_hot_low,fs_hot_low
-SLOWEST_DETECTOR := ss_cold
+SLOWEST_DETECTOR := sf_cold
 RECORD_JOBS ?= 4
 
 define record
