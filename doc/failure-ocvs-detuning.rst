@@ -32,4 +32,18 @@ Extracted detector
 
 The bottom plates carry far less than the estimate. With the extracted detector the input at the carrier is 284 fF and 24.5 kOhm at tt, against 385 fF and 22.0 kOhm on the schematic with its wire loads (detector_r0 bench, amplifier and bias connected). The match, tuned to the estimate, then delivers 12% of the available power at tt and ff_hot instead of 55% and 66% (from those impedances and benches/lmatch.spice), and the ocvs bench gives 0.21 mV/nW at tt (extracted core), while at ff_hot the output does not settle within the run.
 
-The match has not been retuned yet. Either the two inductors are chosen again for the extracted input, or about 100 fF is added at rfin, for example by growing the tuning capacitor C22 from 7 x 7 um to about 10 x 10 um, which keeps the present inductors.
+The series inductor was retuned to 497 nH on the extracted core (doc/match.rst), which lifts the sensitivity at the amplifier input to 0.717 mV/nW at tt, 0.571 at ss_cold, 0.555 at ff_hot, 1.064 at sf_cold and 0.777 at fs_cold (ocvs bench, extracted core). Growing C22 instead was rejected, because more capacitance at rfin raises the loaded Q and so the loss in the series inductor.
+
+Attempts on the 0.7 mV/nW limit
+-------------------------------
+
+======  ==============================================================  ===========================
+number  change                                                          worst corner (mV/nW)
+======  ==============================================================  ===========================
+1       detector with coupled gates and R0 set by the follower, match   ff_hot 0.64 (schematic)
+        tuned on the schematic's wire loads
+2       the same detector extracted, match retuned once for it          ff_hot 0.555, ss_cold 0.571
+                                                                        (extracted)
+======  ==============================================================  ===========================
+
+In both, ff_hot's detector converts least per nW because its R0 is lowest, and the coupling to the amplifier passes only 0.83 to 0.87 of the detector output. The third attempt is the amplifier's coupling with its bottom plate moved to the detector side.

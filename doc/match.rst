@@ -21,8 +21,8 @@ the diodes. The loaded Q is about 19, so the match is narrow.
 =================  ========  ==============
 element            value     loss resistor
 =================  ========  ==============
-shunt inductor     870.4 nH  59.33 Ohm
-series inductor    316.1 nH  21.55 Ohm
+shunt inductor     680 nH    46.35 Ohm
+series inductor    497 nH    33.87 Ohm
 =================  ========  ==============
 
 Tuning
@@ -42,23 +42,24 @@ detector, and the rest is lost in the series inductor. The optimum is
 flat in the shunt inductance, which can lie anywhere above about
 200 nH for less than 0.5 % loss of delivered power.
 
+Retuning on the extracted detector
+----------------------------------
+
+The extracted detector has 268 to 302 fF at rfin (detector_r0 bench on the extracted core, ff_hot and ss_cold) against 368 to 402 fF with the estimated wire loads, so the match tuned on the schematic delivered only 9 to 13 % of the available power. It was retuned once, on the extracted core. The input resistance and capacitance came from the detector_r0 bench at each corner, and the rectification factor per corner from the schematic's ocvs runs. The series inductor was chosen to maximise the lowest predicted sensitivity over the five corners. The shunt inductor stays, because the optimum is flat above about 200 nH. About 59 % of the available power reaches the detector at ff_hot, 48 % at tt and 23 % at ss_cold, where the capacitor corner detunes the narrow match most.
+
 Results
 -------
 
-Sensitivity from ``benches/ocvs.sp`` at -60 dBm with the amplifier and its bias connected, from the schematic, in the full ``signoff run`` of this design:
+Sensitivity from ``benches/ocvs.sp`` at -60 dBm with the amplifier and its bias connected, on the extracted detector, amplifier and bias with the retuned match (``signoff sim signoff/lahra.toml ocvs`` at each corner, amplifier before its speed revision):
 
-=========  ==============
-corner     OCVS (mV/nW)
-=========  ==============
-tt         1.44
-ss_cold    0.90
-ff_hot     0.73
-sf_cold    0.80
-fs_cold    not settled
-=========  ==============
+=========  ======================  ===================
+corner     at the amplifier input  at the detector
+=========  ======================  ===================
+tt         0.717                   0.861
+ss_cold    0.571                   0.673
+ff_hot     0.555                   0.685
+sf_cold    1.064                   1.280
+fs_cold    0.777                   0.914
+=========  ======================  ===================
 
-At fs_cold the detector output is still rising at the end of the 400 us run, so the bench fails there. During tuning, with 0.2 pF in place of the amplifier, fs_cold reached 2.64 mV/nW and was still rising after 700 us. ff_hot is the worst corner, with about 5 % margin on 0.7 mV/nW.
-
-The bottom-plate capacitance of the coupling capacitors is an estimate
-(12 % of each capacitor) and sets a large part of the tuning, so the
-match must be checked against the extracted capacitance at rfin.
+The specification's 0.7 mV/nW at the amplifier input is missed at ss_cold and ff_hot. At ff_hot the detector converts less per nW than at any other corner, because R0 is lowest there (150 kOhm), and at ss_cold the high capacitor corner moves the match off its centre. The input coupling passes 0.83 to 0.85 of the detector output. doc/failure-ocvs-detuning.rst keeps the attempts.
