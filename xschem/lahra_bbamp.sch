@@ -14,22 +14,22 @@ C {iopin.sym} -400 -180 0 0 {name=p7 lab=vfb}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -140 0 0 {name=p9 lab=vss}
 T {input coupling} 0 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=25 MF=1 spiceprefix=X}
-T {cs, 3 pf a side: passes 0.87 of the detector output to the gate} 40 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 120 0 1 {name=l1 lab=inp}
-C {lab_pin.sym} 0 180 0 1 {name=l2 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {cs, 3.6 pf a side, bottom plate on the detector side: passes 0.96 of the detector output to the gate} 40 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 120 0 1 {name=l1 lab=gp}
+C {lab_pin.sym} 0 180 0 1 {name=l2 lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 T {as C1} 640 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 120 0 1 {name=l3 lab=inp}
-C {lab_pin.sym} 600 180 0 1 {name=l4 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 150 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 120 0 1 {name=l3 lab=gp}
+C {lab_pin.sym} 600 180 0 1 {name=l4 lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 150 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 T {as C1} 1240 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 120 0 1 {name=l5 lab=inn}
-C {lab_pin.sym} 1200 180 0 1 {name=l6 lab=gn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 150 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 120 0 1 {name=l5 lab=gn}
+C {lab_pin.sym} 1200 180 0 1 {name=l6 lab=inn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 150 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 T {as C1} 1840 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1800 120 0 1 {name=l7 lab=inn}
-C {lab_pin.sym} 1800 180 0 1 {name=l8 lab=gn}
+C {lab_pin.sym} 1800 120 0 1 {name=l7 lab=gn}
+C {lab_pin.sym} 1800 180 0 1 {name=l8 lab=inn}
 T {pair, tail and mirror} 0 550 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=M5 L=2 W=88 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {tail: eleven reference units, 140 na at tt} 40 640 0 0 0.2 0.2 {}
@@ -37,25 +37,25 @@ C {lab_pin.sym} 20 670 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 700 0 0 {name=l10 lab=vbias}
 C {lab_pin.sym} 20 730 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 20 700 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 700 0 0 {name=M1 L=2 W=80 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {pair: l 2 for 26 db of gain, well on vcm lowers vsg where the pmos is slow} 640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 700 0 0 {name=M1 L=1 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {pair: l 1 for about 22 db, so vout settles within a few us of a pulse end; the servo takes its offset, well on vcm lowers vsg where the pmos is slow} 640 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 670 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 580 700 0 0 {name=l14 lab=gp}
 C {lab_pin.sym} 620 730 0 1 {name=l15 lab=vout}
 C {lab_pin.sym} 620 700 0 1 {name=l16 lab=vcm}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 700 0 0 {name=M2 L=2 W=80 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 700 0 0 {name=M2 L=1 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {matched to M1} 1240 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 670 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 1180 700 0 0 {name=l18 lab=gn}
 C {lab_pin.sym} 1220 730 0 1 {name=l19 lab=vfb}
 C {lab_pin.sym} 1220 700 0 1 {name=l20 lab=vcm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 700 0 0 {name=M3 L=1 W=80 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {mirror diode at vfb: wide for a low vfb, l 1 for a small load on vout} 1840 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 700 0 0 {name=M3 L=0.5 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {mirror diode at vfb: narrow and short for a small load on vout, l 0.5 is the shortest lvt nfet that keeps its threshold at fs_cold} 1840 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 670 0 1 {name=l21 lab=vfb}
 C {lab_pin.sym} 1780 700 0 0 {name=l22 lab=vfb}
 C {lab_pin.sym} 1820 730 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1820 700 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 700 0 0 {name=M4 L=1 W=70 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 700 0 0 {name=M4 L=0.5 W=35 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {7/8 of the diode: untrimmed vout rests high} 2440 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 670 0 1 {name=l25 lab=vout}
 C {lab_pin.sym} 2380 700 0 0 {name=l26 lab=vfb}
@@ -149,11 +149,11 @@ C {lab_pin.sym} 1780 2250 0 0 {name=l82 lab=vctl}
 C {lab_pin.sym} 1820 2280 0 1 {name=l83 lab=vctl}
 C {lab_pin.sym} 1820 2250 0 1 {name=l84 lab=vcm}
 T {wire loads} 0 2650 0 0 0.3 0.3 {}
-C {capa.sym} 0 2800 0 0 {name=cw_gp value=50f}
-T {bottom plate of cs and the gate wire} 40 2740 0 0 0.2 0.2 {}
+C {capa.sym} 0 2800 0 0 {name=cw_gp value=5f}
+T {gate wire} 40 2740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 2770 0 0 {name=l85 lab=gp}
 C {lab_pin.sym} 0 2830 0 0 {name=l86 lab=vss}
-C {capa.sym} 600 2800 0 0 {name=cw_gn value=50f}
+C {capa.sym} 600 2800 0 0 {name=cw_gn value=5f}
 C {lab_pin.sym} 600 2770 0 0 {name=l87 lab=gn}
 C {lab_pin.sym} 600 2830 0 0 {name=l88 lab=vss}
 C {capa.sym} 1200 2800 0 0 {name=cw_tail value=5f}
@@ -168,3 +168,10 @@ C {lab_pin.sym} 2400 2830 0 0 {name=l94 lab=vss}
 C {capa.sym} 3000 2800 0 0 {name=cw_vctl value=3f}
 C {lab_pin.sym} 3000 2770 0 0 {name=l95 lab=vctl}
 C {lab_pin.sym} 3000 2830 0 0 {name=l96 lab=vss}
+C {capa.sym} 0 3100 0 0 {name=cw_inp value=55f}
+T {bottom plate of cs} 40 3040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 3070 0 0 {name=l97 lab=inp}
+C {lab_pin.sym} 0 3130 0 0 {name=l98 lab=vss}
+C {capa.sym} 600 3100 0 0 {name=cw_inn value=55f}
+C {lab_pin.sym} 600 3070 0 0 {name=l99 lab=inn}
+C {lab_pin.sym} 600 3130 0 0 {name=l100 lab=vss}

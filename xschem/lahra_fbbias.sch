@@ -149,21 +149,21 @@ C {lab_pin.sym} 20 2370 0 1 {name=l83 lab=tb}
 C {lab_pin.sym} -20 2400 0 0 {name=l84 lab=ta}
 C {lab_pin.sym} 20 2430 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 20 2400 0 1 {name=l86 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2400 0 0 {name=M26 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {drives the start switches} 640 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2400 0 0 {name=M26 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {drives the start switches, long against leakage at ff_hot} 640 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 2370 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 580 2400 0 0 {name=l88 lab=tb}
 C {lab_pin.sym} 620 2430 0 1 {name=l89 lab=start}
 C {lab_pin.sym} 620 2400 0 1 {name=l90 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=M27 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {as M26} 1240 2340 0 0 0.2 0.2 {}
+T {pulls start low} 1240 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2370 0 1 {name=l91 lab=start}
 C {lab_pin.sym} 1180 2400 0 0 {name=l92 lab=tb}
 C {lab_pin.sym} 1220 2430 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 1220 2400 0 1 {name=l94 lab=vss}
 T {skewed replica of the comparator} 0 2800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2950 0 0 {name=M8 L=2 W=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {current limit as in the comparator} 40 2890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2950 0 0 {name=M8 L=8 W=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {a quarter of the comparator's limit: takes back part of the skew of M10 where the limit sets the current (tt, ff_hot, fs_cold)} 40 2890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2920 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} -20 2950 0 0 {name=l96 lab=vbias}
 C {lab_pin.sym} 20 2980 0 1 {name=l97 lab=rl}
@@ -174,8 +174,8 @@ C {lab_pin.sym} 620 2920 0 1 {name=l99 lab=rl}
 C {lab_pin.sym} 580 2950 0 0 {name=l100 lab=vout}
 C {lab_pin.sym} 620 2980 0 1 {name=l101 lab=vr}
 C {lab_pin.sym} 620 2950 0 1 {name=l102 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2950 0 0 {name=M10 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {a quarter of the comparator nmos: trips about 47 mv higher} 1240 2890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2950 0 0 {name=M10 L=0.5 W=0.875 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {a sixteenth of the comparator nmos: vout rests 43 to 66 mv above the comparator's trip, so the comparator falls soon after a pulse where the pmos is slow} 1240 2890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2920 0 1 {name=l103 lab=vr}
 C {lab_pin.sym} 1180 2950 0 0 {name=l104 lab=vout}
 C {lab_pin.sym} 1220 2980 0 1 {name=l105 lab=vss}
@@ -199,8 +199,8 @@ C {lab_pin.sym} 20 3470 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} -20 3500 0 0 {name=l116 lab=vbias}
 C {lab_pin.sym} 20 3530 0 1 {name=l117 lab=cu}
 C {lab_pin.sym} 20 3500 0 1 {name=l118 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 3500 0 0 {name=M32 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {enables the boost while start is high} 640 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 3500 0 0 {name=M32 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {enables the boost while start is high, long so it leaks little at ff_hot afterwards} 640 3440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 3470 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 580 3500 0 0 {name=l120 lab=tb}
 C {lab_pin.sym} 620 3530 0 1 {name=l121 lab=bs}
@@ -422,8 +422,8 @@ C {lab_pin.sym} 20 6120 0 1 {name=l245 lab=vdd}
 C {lab_pin.sym} -20 6150 0 0 {name=l246 lab=vbias}
 C {lab_pin.sym} 20 6180 0 1 {name=l247 lab=tr2}
 C {lab_pin.sym} 20 6150 0 1 {name=l248 lab=vdd}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 6150 0 0 {name=M18 L=0.9 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-T {native follower from c_b into vfb} 640 6090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 6150 0 0 {name=M18 L=0.9 W=0.6 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+T {native follower from c_b into vfb, w 0.6 keeps c_b inside its range at ff_hot and fs_cold} 640 6090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 6120 0 1 {name=l249 lab=tr2}
 C {lab_pin.sym} 580 6150 0 0 {name=l250 lab=vcb}
 C {lab_pin.sym} 620 6180 0 1 {name=l251 lab=vfb}
