@@ -28,4 +28,14 @@ Shorter devices trade gain for bandwidth at a nearly constant product, and narro
 Fix
 ---
 
-None yet within the power limit. A three times larger tail would meet the bandwidth but exceed the 200 nW idle power at ff_hot. A comparator input of a few fF, or a swing limiter that keeps vout within about 100 mV of its rest, would shorten the recovery. The stretch that the recovery adds to each pulse must be carried in the decoder's timing until then.
+A three times larger tail would meet the bandwidth but exceed the 200 nW idle power at ff_hot. The gain was given up instead. The servo takes up the pair's and the mirror's mismatch, and the replica's skew sets the threshold, so the amplifier needs only enough gain to keep that threshold inside 1.1 to 8 mV at every corner. The pair is now W 40 um, L 1 um and the mirror W 40/35 um, L 0.5 um, which halves the capacitance that the amplifier itself puts on vout (from about 92 fF to 46 fF, against 36 fF of comparator input, in ac runs at tt with and without the decoder and with 100 fF added to vout) and gives the following (amplifier bench, schematic):
+
+===========================  ======  =======  ======  =======  =======
+figure                       tt      ss_cold  ff_hot  sf_cold  fs_cold
+===========================  ======  =======  ======  =======  =======
+gain (dB)                    23.5    22.1     23.3    23.3     15.9
+bandwidth (kHz)              157     158      199     121      369
+comparator release (us)      2.8     3.9      2.2     4.3      1.9
+===========================  ======  =======  ======  =======  =======
+
+The gain is below the 26 dB of the budget and the bandwidth below 200 kHz at four corners, but the gain-bandwidth product rose to 1.8 to 2.9 MHz. The recovery to the comparator's release is treated in doc/failure-comparator-release.rst. The budget's 26 dB and 200 kHz stay missed and are listed in signoff/pending (amplifier_recovery).

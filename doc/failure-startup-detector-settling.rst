@@ -11,4 +11,4 @@ lahra_rx still carries the first detector, whose outputs rest on diode-connected
 Fix
 ---
 
-The revised detector holds its outputs on vdet through 150 to 300 kOhm diodes at every corner, so they settle within tens of us. With a 1.8 Mohm stand-in to a 200 mV line in place of the first detector (scratch copy of the start-up deck), the receiver settles in 2.8 ms at fs_cold. The start-up bench gives 2.3 to 4.0 ms at the other corners.
+The revised detector holds its outputs on vdet through 150 to 300 kOhm diodes at every corner, so they settle within tens of us. With a 1.8 Mohm stand-in to a 200 mV line in place of the first detector (scratch copy of the start-up deck), the receiver settles in 2.8 ms at fs_cold. The start-up bench gives 2.3 to 4.0 ms at the other corners. With the rebuilt detector in lahra_rx the start-up bench gives 2.0 to 6.7 ms at every corner, 6.7 ms at fs_cold (schematic).
