@@ -6,7 +6,7 @@ After a carrier pulse the comparator in lahra_decoder must fall within about 2.5
 Cause
 -----
 
-Two slow parts add up. The amplifier approaches its rest with its output time constant, which was 2.5 to 3.4 us with the gain of 26 dB. The comparator then falls with a current that depends on how far vout stands above its trip. Where the PMOS is slow (ss_cold, sf_cold), the comparator's limiter (W 0.8 um, L 2 um) carries 0.2 nA, about a fiftieth of a reference unit against a quarter at tt, and the comparator works as a plain inverter whose trip moves only about half as far with a width ratio. The replica's skew of four then left vout only about 48 mV above the trip. In a scratch deck that steps vout from 40 mV back to its rest in 0.1 us, the comparator alone took these times:
+Two slow parts add up. The amplifier approaches its rest with its output time constant, which was 2.5 to 3.4 us with the gain of 26 dB. The comparator then falls with a current that depends on how far vout stands above its trip. Where the PMOS is slow (ss_cold, sf_cold), the comparator's limiter (W 0.8 um, L 2 um) carries 0.2 nA, about a fiftieth of a reference unit against a quarter at tt, and the comparator works as a plain inverter whose trip moves only about half as far with a width ratio. The replica's skew of four then left vout only about 48 mV above the trip. In a scratch deck that steps vout from 40 mV back to its rest in 0.1 us, the comparator alone took these times (us, decoder and feedback bias, schematic):
 
 ===============  ======  =======  ======  =======  =======
 vout after step  tt      ss_cold  ff_hot  sf_cold  fs_cold
@@ -45,6 +45,6 @@ A wider replica PMOS or limiter barely raises the rest at ss_cold and sf_cold, b
 Fix
 ---
 
-The pair is W 40 um, L 1 um and the mirror W 40/35 um, L 0.5 um, which lowers the gain to 22 to 23 dB (15.9 dB at fs_cold) and halves the output capacitance of the amplifier itself, so the output time constant falls to 0.4 to 1.3 us. The replica NMOS is W 0.875 um and the replica limiter L 8 um, so vout rests 43 to 66 mV above the comparator's trip. The pair's mismatch is taken up by the servo, so the smaller pair costs no threshold spread. The release is now 2.8 / 3.9 / 2.2 / 4.3 / 1.9 us (amplifier bench, schematic).
+The pair is W 40 um, L 1 um and the mirror W 40/35 um, L 0.5 um, which lowers the gain to 22 to 23 dB (15.9 dB at fs_cold) and halves the output capacitance of the amplifier itself, so the output time constant falls to 0.4 to 1.3 us. The replica NMOS is W 0.875 um and the replica limiter L 8 um, so vout rests 38 to 66 mV above the comparator's trip (the nominal threshold of the offset bench times the gain). The pair's mismatch is taken up by the servo, so the smaller pair costs no threshold spread. The release is now 2.8 / 3.9 / 2.2 / 4.3 / 1.9 us (amplifier bench, schematic).
 
-The release still misses 2.5 us at tt, ss_cold and sf_cold. At ss_cold and sf_cold the comparator itself needs more than 1 us at the rest that the threshold limit allows. A scratch copy of the amplifier deck with an ideal exponential clamp on vout (20 nA at 50 to 70 mV below the trip, 0.1 nA at rest) gives 2.5 to 2.8 us at ss_cold and 2.9 to 3.2 us at sf_cold, so a clamp whose level follows the comparator's trip at every corner is the next step, or a comparator limiter that keeps a fixed fraction of a reference unit at every corner.
+The release still misses 2.5 us at tt, ss_cold and sf_cold. At ss_cold and sf_cold the comparator itself needs more than 1 us at the rest that the threshold limit allows. A scratch copy of the amplifier deck (schematic) with an ideal exponential clamp on vout (20 nA at 50 to 70 mV below the trip, 0.1 nA at rest) gives 2.5 to 2.8 us at ss_cold and 2.9 to 3.2 us at sf_cold, so a clamp whose level follows the comparator's trip at every corner is the next step, or a comparator limiter that keeps a fixed fraction of a reference unit at every corner.

@@ -175,7 +175,7 @@ C {lab_pin.sym} 580 2950 0 0 {name=l100 lab=vout}
 C {lab_pin.sym} 620 2980 0 1 {name=l101 lab=vr}
 C {lab_pin.sym} 620 2950 0 1 {name=l102 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2950 0 0 {name=M10 L=0.5 W=0.875 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {a sixteenth of the comparator nmos: vout rests 43 to 66 mv above the comparator's trip, so the comparator falls soon after a pulse where the pmos is slow} 1240 2890 0 0 0.2 0.2 {}
+T {a sixteenth of the comparator nmos: vout rests 38 to 66 mv above the comparator's trip, so the comparator falls soon after a pulse where the pmos is slow} 1240 2890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2920 0 1 {name=l103 lab=vr}
 C {lab_pin.sym} 1180 2950 0 0 {name=l104 lab=vout}
 C {lab_pin.sym} 1220 2980 0 1 {name=l105 lab=vss}
