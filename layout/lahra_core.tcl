@@ -34,9 +34,9 @@ array set size {
   fb_M5  {pfet_01v8 0.42 8 1}
   fb_M6  {nfet_01v8_lvt 1 1 1}
   fb_M7  {nfet_01v8_lvt 0.42 1 1}
-  fb_M8  {pfet_01v8_lvt 0.8 2 1}
+  fb_M8  {pfet_01v8_lvt 0.8 8 1}
   fb_M9  {pfet_01v8_lvt 1 1 1}
-  fb_M10 {nfet_01v8_lvt 3.5 0.5 1}
+  fb_M10 {nfet_01v8_lvt 0.875 0.5 1}
   fb_M11 {pfet_01v8_lvt 0.8 2 1}
   fb_M12 {pfet_01v8_lvt 0.42 4 1}
   fb_M13 {nfet_01v8_lvt 0.42 1 1}
@@ -44,7 +44,7 @@ array set size {
   fb_M15 {pfet_01v8_lvt 0.42 2 1}
   fb_M16 {nfet_01v8_lvt 8 2 1}
   fb_M17 {pfet_01v8_lvt 12 2 1}
-  fb_M18 {nfet_03v3_nvt 0.42 0.9 1}
+  fb_M18 {nfet_03v3_nvt 0.6 0.9 1}
   fb_M19 {pfet_01v8_lvt 8 2 1}
   fb_M20 {nfet_01v8_lvt 2 4 1}
   fb_M21 {pfet_01v8_lvt 0.42 8 1}
@@ -52,12 +52,12 @@ array set size {
   fb_M23 {nfet_01v8_lvt 0.42 1 1}
   fb_M24 {pfet_01v8_lvt 0.42 1 1}
   fb_M25 {nfet_01v8_lvt 0.42 1 1}
-  fb_M26 {pfet_01v8_lvt 1 1 1}
+  fb_M26 {pfet_01v8_lvt 1 4 1}
   fb_M27 {nfet_01v8_lvt 1 0.5 1}
   fb_M29 {pfet_01v8_lvt 6 2 1}
   fb_M30 {pfet_01v8_lvt 18 2 2}
   fb_M31 {pfet_01v8_lvt 3.2 2 1}
-  fb_M32 {pfet_01v8_lvt 1 0.5 1}
+  fb_M32 {pfet_01v8_lvt 1 4 1}
   fb_M33 {nfet_01v8_lvt 0.42 1 1}
   fb_M34 {nfet_01v8_lvt 0.42 0.5 1}
   fb_M35 {nfet_01v8_lvt 2 4 1}
@@ -72,10 +72,10 @@ array set size {
   fb_M44 {nfet_01v8_lvt 0.42 1 1}
   fb_M45 {pfet_01v8_lvt 0.42 2 1}
   fb_M46 {pfet_01v8_lvt 0.42 4 1}
-  am_M1  {pfet_01v8_lvt 40 2 1}
-  am_M2  {pfet_01v8_lvt 40 2 1}
-  am_M3  {nfet_01v8_lvt 40 1 1}
-  am_M4  {nfet_01v8_lvt 35 1 1}
+  am_M1  {pfet_01v8_lvt 20 1 1}
+  am_M2  {pfet_01v8_lvt 20 1 1}
+  am_M3  {nfet_01v8_lvt 20 0.5 1}
+  am_M4  {nfet_01v8_lvt 17.5 0.5 1}
   am_M5  {pfet_01v8_lvt 22 2 4}
   am_M6  {pfet_01v8_lvt 0.42 4 1}
   am_M7  {pfet_01v8_lvt 0.42 4 1}
@@ -91,7 +91,7 @@ array set size {
   am_M17 {nfet_01v8_lvt 4 1 1}
   am_M18 {nfet_01v8_lvt 0.42 4 1}
   am_M19 {pfet_01v8_lvt 0.42 4 1}
-  am_cin {30 25}
+  am_cin {30 30}
   fb_res   {942 24}
   fb_cb    {30 30}
   fb_timer {30 22}
@@ -802,8 +802,8 @@ proc bbamp {} {
 
   # input capacitors over the pair, alternating sides
   set x [expr {$gap_x - 0.5}]
-  foreach {name top bottom} {C1 inp gp C3 inn gn C4 inn gn C2 inp gp} {
-    mim $name am_cin [expr {$x + 15.93}] 96.0 0 $top $bottom c c
+  foreach {name top bottom} {C1 gp inp C3 gn inn C4 gn inn C2 gp inp} {
+    mim $name am_cin [expr {$x + 15.93}] 98.5 0 $top $bottom c c
     set x [expr {$x + 34.0}]
   }
 
