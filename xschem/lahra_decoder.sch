@@ -24,7 +24,7 @@ C {lab_pin.sym} -20 -560 0 0 {name=l6 lab=vout}
 C {lab_pin.sym} 20 -530 0 1 {name=l7 lab=cmp}
 C {lab_pin.sym} 20 -560 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=Minn L=0.5 W=14 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {4x the replica nmos: trips about 47 mv below it} 40 -450 0 0 0.2 0.2 {}
+T {16 times the replica nmos: trips 38 to 66 mv below it} 40 -450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -430 0 1 {name=l9 lab=cmp}
 C {lab_pin.sym} -20 -400 0 0 {name=l10 lab=vout}
 C {lab_pin.sym} 20 -370 0 1 {name=l11 lab=vss}
