@@ -56,9 +56,10 @@ test: netlists layout unit signoff
 clean:
 	rm -rf build
 
-# runs too long for ci; each writes its record under doc/runs, failures too, and fails at the end if a run did
+# runs too long for ci; each writes its record under doc/runs, failures too, and fails at the end if a run did.
+# corner lists go through variables because a comma would split the call
 CROSSINGS := ff_hot_low,ss_cold_high,ss_cold_rclow,ff_hot_rchigh,sf_cold_rchigh,sf_cold_rclow,fs_cold_rchigh,fs_cold_rclow,sf_hot_low,fs_hot_low
-SLOWEST_DETECTOR := sf_cold
+STRONG_CORNERS := tt,sf_cold
 RECORD_JOBS ?= 4
 
 define record
@@ -72,17 +73,17 @@ define record_failed
 endef
 
 seeds: netlists layout
-	$(call record,seeds-startup,signoff sim signoff/lahra.toml startup --corner tt --samples 10 -j $(RECORD_JOBS))
-	$(call record,seeds-burst,signoff sim signoff/lahra.toml burst --corner tt --samples 10 -j $(RECORD_JOBS) --at pin_dbm=-48)
+	$(call record,seeds-startup,signoff sim signoff/lahra.toml startup --corner tt --samples 10 -j $(RECORD_JOBS) --out build/records/seeds-startup)
+	$(call record,seeds-burst,signoff sim signoff/lahra.toml burst --corner tt --samples 10 -j $(RECORD_JOBS) --at pin_dbm=-48 --out build/records/seeds-burst)
 	$(call record_failed,doc/runs/seeds-*.txt)
 
 strong: netlists layout
-	$(call record,strong-burst,signoff sim signoff/lahra.toml burst --corner tt,$(SLOWEST_DETECTOR) -j 2 --at pin_dbm=-20)
+	$(call record,strong-burst,signoff sim signoff/lahra.toml burst --corner $(STRONG_CORNERS) -j 2 --at pin_dbm=-20 --out build/records/strong-burst)
 	$(call record_failed,doc/runs/strong-*.txt)
 
 crossings: netlists layout
-	$(call record,crossings-detector,signoff sim runs/lahra_crossings.toml detector_r0 --corner $(CROSSINGS) -j $(RECORD_JOBS))
-	$(call record,crossings-amplifier,signoff sim runs/lahra_crossings.toml amplifier --corner $(CROSSINGS) -j $(RECORD_JOBS))
-	$(call record,crossings-servo,signoff sim runs/lahra_crossings.toml servo --corner $(CROSSINGS) -j $(RECORD_JOBS))
-	$(call record,crossings-decoder,signoff sim runs/lahra_crossings.toml decoder --corner $(CROSSINGS) -j $(RECORD_JOBS))
+	$(call record,crossings-detector,signoff sim runs/lahra_crossings.toml detector_r0 --corner $(CROSSINGS) -j $(RECORD_JOBS) --out build/records/crossings-detector_r0)
+	$(call record,crossings-amplifier,signoff sim runs/lahra_crossings.toml amplifier --corner $(CROSSINGS) -j $(RECORD_JOBS) --out build/records/crossings-amplifier)
+	$(call record,crossings-servo,signoff sim runs/lahra_crossings.toml servo --corner $(CROSSINGS) -j $(RECORD_JOBS) --out build/records/crossings-servo)
+	$(call record,crossings-decoder,signoff sim runs/lahra_crossings.toml decoder --corner $(CROSSINGS) -j $(RECORD_JOBS) --out build/records/crossings-decoder)
 	$(call record_failed,doc/runs/crossings-*.txt)
