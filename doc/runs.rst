@@ -1,0 +1,18 @@
+Recorded runs
+=============
+
+Runs that are too long for CI are make targets. Each writes the output of its `signoff sim` command under doc/runs/, failures too, with the command on its first line and the command's exit status on its last, and the target fails at the end when any of its runs failed. The records are generated files and are committed as written.
+
+============  =========================  =================================================================
+target        record                     runs
+============  =========================  =================================================================
+seeds         seeds-startup.txt          start-up over 10 mismatch seeds at tt
+seeds         seeds-burst.txt            the -48 dBm burst over 10 mismatch seeds at tt
+strong        strong-burst.txt           the -20 dBm burst at tt and at sf_cold, whose detector falls slowest
+crossings     crossings-detector.txt     the detector's zero-bias resistance bench at the crossings
+crossings     crossings-amplifier.txt    the amplifier bench at the crossings
+crossings     crossings-servo.txt        the servo bench at the crossings
+crossings     crossings-decoder.txt      the decoder bench at the crossings
+============  =========================  =================================================================
+
+The crossings are the corners of runs/lahra_crossings.toml, which adds ten corners to the five of the specification: ff at 0.55 V and 70 C, ss at 0.65 V and 0 C, ss and ff with the opposite resistor and capacitor corner, sf and fs with the high and with the low resistor and capacitor corner, and sf and fs at 0.55 V and 70 C. Every record comes from the extracted detector, amplifier and feedback bias, with the decoder and level shifters as schematics. A mismatch record gives each figure's range and sigma over its seeds.
