@@ -9,7 +9,7 @@ BURST_RUN := build/signoff/lahra.sim.burst/spec/burst/tt_pin_dbm_-48.0
 
 LAYOUT := build/layout/lahra_detector.mag build/layout/lahra_fbbias.mag build/layout/lahra_bbamp.mag
 
-.PHONY: all netlists layout plot burst test unit signoff clean seeds strong crossings
+.PHONY: all netlists layout plot burst test unit signoff clean seeds seeds_startup seeds_burst strong crossings
 all: burst
 
 netlists: $(NETLISTS)
@@ -72,10 +72,15 @@ define record_failed
 	@if grep -l '^exit status [1-9]' $(1); then echo "a recorded run failed" >&2; exit 1; fi
 endef
 
-seeds: netlists layout
+seeds: seeds_startup seeds_burst
+
+seeds_startup: netlists layout
 	$(call record,seeds-startup,signoff sim signoff/lahra.toml startup --corner tt --samples 10 -j $(RECORD_JOBS) --out build/records/seeds-startup)
+	$(call record_failed,doc/runs/seeds-startup.txt)
+
+seeds_burst: netlists layout
 	$(call record,seeds-burst,signoff sim signoff/lahra.toml burst --corner tt --samples 10 -j $(RECORD_JOBS) --at pin_dbm=-48 --out build/records/seeds-burst)
-	$(call record_failed,doc/runs/seeds-*.txt)
+	$(call record_failed,doc/runs/seeds-burst.txt)
 
 strong: netlists layout
 	$(call record,strong-burst,signoff sim signoff/lahra.toml burst --corner $(STRONG_CORNERS) -j 2 --at pin_dbm=-20 --out build/records/strong-burst)

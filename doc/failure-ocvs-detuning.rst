@@ -44,6 +44,8 @@ number  change                                                          worst co
         tuned on the schematic's wire loads
 2       the same detector extracted, match retuned once for it          ff_hot 0.555, ss_cold 0.571
                                                                         (extracted)
+3       amplifier coupling of 3.6 pF with its bottom plate on the       ff_hot 0.644, ss_cold 0.646
+        detector side, passing 0.94 to 0.95 of the detector output      (extracted, CI run)
 ======  ==============================================================  ===========================
 
-In both, ff_hot's detector converts least per nW because its R0 is lowest, and the coupling to the amplifier passes only 0.83 to 0.87 of the detector output. The third attempt is the amplifier's coupling with its bottom plate moved to the detector side.
+In all three, ff_hot's detector converts least per nW because its R0 is lowest (150 kOhm), and ss_cold loses most in the match, whose narrow resonance the high capacitor corner detunes. The detector itself gives 0.687 and 0.677 mV/nW there, under the limit before any coupling loss, so the next step is in the detector or the match: a higher R0 at ff_hot (which lengthens the fall at the cold corners) or a lower loaded Q at rfin.

@@ -310,6 +310,17 @@ proc buses {} {
   }
 }
 
+# spines 0.8 um apart leftwards from x, then the tracks between their reach points
+proc spines {x list} {
+  upvar spine_x spine_x spine_y spine_y
+  foreach {net chans} $list {
+    set spine_y($net) [spine $net [u $x] $chans]
+    set spine_x($net) [u $x]
+    set x [expr {$x - 0.8}]
+  }
+  buses
+}
+
 # shorts and spacing between nets on the wiring layers
 proc check_nets {} {
   global shapes
@@ -517,7 +528,7 @@ proc detector {} {
 
   # spine joining both sides
   set x -85.0
-  foreach {net chans} {
+  spines $x {
     vg     {g2p g1p g1n g2n}
     vss    {g1p cc g1n}
     vdd    {g1p cc g1n}
@@ -527,12 +538,7 @@ proc detector {} {
     ctlp   {g2p g1n g2n}
     vbias  {g2p g2n}
     vdet   {cc g1p}
-  } {
-    spine $net [u $x] $chans
-    set spine_x($net) [u $x]
-    set x [expr {$x - 0.8}]
   }
-  buses
 
   global reach
   set i 1
@@ -701,7 +707,7 @@ proc fbbias {} {
   mim C3 fb_timer 15.93 [expr {$edge + 2 * $pitch + 11.2}] 0 tc vss c c
 
   set x -2.0
-  foreach {net chans} {
+  spines $x {
     vbias {a b c}
     su    {a b c}
     vcm   {a b c}
@@ -720,12 +726,7 @@ proc fbbias {} {
     tc    {b c}
     vout  {b c}
     vdd   {b c}
-  } {
-    set spine_y($net) [spine $net [u $x] $chans]
-    set spine_x($net) [u $x]
-    set x [expr {$x - 0.8}]
   }
-  buses
 
   global reach
   set i 1
@@ -812,19 +813,14 @@ proc bbamp {} {
   spine gn [u [expr {$gap_x + 0.8}]] {b c}
 
   set x -2.0
-  foreach {net chans} {
+  spines $x {
     vfb    {a b}
     vout   {a b}
     ec     {a b}
     vctl   {a b c}
     startb {a b c}
     start  {b c}
-  } {
-    set spine_y($net) [spine $net [u $x] $chans]
-    set spine_x($net) [u $x]
-    set x [expr {$x - 0.8}]
   }
-  buses
 
   global reach
   set i 1

@@ -30,27 +30,35 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-All figures below are from the schematic (xschem netlists with estimated wire loads), made by `signoff run signoff/lahra.toml` before the analog core was drawn. The detector, amplifier and feedback bias are now drawn and every row runs on their extracted layouts; doc/layout.rst gives their own rows and figures. Nothing is extracted and nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The burst rows come from the CI run of commit 677b8c8, the other rows from that of commit 89e31b9, whose circuits are the same. Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
-| burst_tt, symbols at -48 dBm | 4 | 4 | | | | | met |
-| burst, symbols at -45 dBm | 4 | 0 | 0 | 4 | 0 | 0 | pending |
-| burst_clean, stray clock edges at -45 dBm | 0 | 1 | 0 | 0 | 1 | 0 | pending |
-| ocvs, mV/nW at -60 dBm | >= 0.7 | 1.44 | 0.90 | 0.73 | 0.80 | not settled | pending |
-| noise, uV rms | <= 200 | 210 | 310 | 152 | 206 | 539 | pending |
-| offset, mean + 3 sigma over 30 seeds, mV | within 8 | 6.78 | | | | | met |
-| offset_minimum (project), mV | >= 1.1 | 2.55 | | | | | met |
-| offset_corners (project), no mismatch, mV | 1.1 to 8 | 3.87 | 2.85 | 1.93 | 3.04 | comparator high | pending |
-| startup, ms | <= 10 | 1.3 | 7.6 | 9.3 | 5.2 | not settled | pending |
-| servo_stability, degrees | >= 45 | 89.5 | 88.3 | no crossing | 86.9 | no crossing | pending |
-| idle_power, nW | <= 150 | 74.6 | | | | | met |
-| idle_power_stretch, nW | <= 80 | 74.6 | | | | | met (stretch) |
-| idle_power_corners (project), nW | <= 200 | 74.6 | 46.4 | 121.2 | 34.4 | 69.9 | met |
+| burst_tt, symbols at -48 dBm | 4 | BURST_TT | | | | | pending |
+| burst, symbols at -45 dBm | 4 | BURST_ROW | pending |
+| burst_clean, stray clock edges at -45 dBm | 0 | CLEAN_ROW | pending |
+| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.823 | 0.646 | 0.644 | OCVS_SF | 0.874 | pending |
+| noise, uV rms | <= 200 | 143.6 | 154.8 | 139.1 | 162.8 | 137.9 | met, 37 uV margin |
+| offset, mean + 3 sigma over 30 seeds, mV | within 8 | 7.08 | | | | | met, 0.92 mV margin |
+| offset_minimum (project), mV | >= 1.1 | 2.50 | | | | | met |
+| offset_corners (project), no mismatch, mV | 1.1 to 8 | 3.78 | 5.48 | 3.12 | 4.76 | 6.36 | met |
+| startup, ms | <= 10 | 14.0 | 6.2 | 11.4 | 4.9 | 7.9 | pending |
+| servo_stability, degrees | >= 45 | 72.5 | 86.0 | 90.3 | 76.8 | 90.1 | met |
+| idle_power, nW | <= 150 | 123.7 | | | | | met |
+| idle_power_stretch, nW | <= 80 | 123.7 | | | | | missed (stretch) |
+| idle_power_corners (project), nW | <= 200 | 123.7 | 87.3 | 198.4 | 75.3 | 112.8 | met, 1.6 nW (0.8 %) margin at ff_hot |
 | sensitivity, model_agreement | | | | | | | pending, no model yet |
 | logic_bench, flow_setup, flow_hold, flow_violations | | | | | | | pending, no correlator yet |
 
-Further figures of the same run at tt: tail current 80 nA, tail Vsd 205 mV, pair Vsd 133 mV (vout side) and 130 mV (vfb side). The -48 dBm burst at tt gives comparator pulses of at least 46.1 us for a one and at most 16.8 us for a zero, a decision time of 21.0 to 21.6 us, setup 18.8 us and hold 1.12 us at the flop, shifter delay 0.094 us and shifter edges of 0.16 ns. The servo crosses over at 184 Hz with a weak-direction slew of 0.56 mV/ms on C_B. The planted fault tests/faults/replica_skew_reversed.patch is caught by offset_minimum.
+Each drawn block also has its own configuration of kind analog, with zero DRC errors in Magic and in the kit's KLayout deck, an LVS match, and one short row on the block alone (extracted, CI run of commit 89e31b9):
+
+| configuration | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | verdict |
+|---|---|---|---|---|---|---|---|---|
+| lahra_detector | r0_chain, kOhm | 150 to 300 | 200.5 | 294.2 | 150.6 | 268.9 | 209.9 | PASS, 0.57 kOhm (0.4 %) margin at ff_hot |
+| lahra_fbbias | start_window, ms | 1 to 4 | 2.38 | 3.77 | 1.40 | 3.07 | 2.18 | PASS |
+| lahra_bbamp | amp_noise, uV rms | <= 150 | 107.1 | 116.5 | 104.4 | 122.2 | 107.9 | PASS |
+
+Further figures at tt from the same runs: tail Vsd 128 mV (108 to 155 mV over the corners), detector output 0.868 mV/nW against 0.823 at the amplifier's gates. The planted faults are caught: tests/faults/replica_skew_reversed.patch by offset_minimum, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (10 seeds, -20 dBm, crossings) are recorded under doc/runs/ and described in doc/runs.rst.
 
 ## Tools
 
