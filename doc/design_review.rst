@@ -233,7 +233,7 @@ After the blocks were built, a second reviewer, given only the specification and
    * - B-1
      - moderate
      - Taking the RC as xhigh_po pieces and 30 by 25 um units, the decision would come at 13.1 us at ff_hot with low R and C, close to a zero pulse stretched by the detector's fall.
-     - None needed. The RC is 32 pieces of res_high_po with four and two capacitor units in the ratio, and the decoder bench puts the decision at 17.60 us (fs_cold with low R and C) to 33.21 us (sf_cold with high R and C) over the five corners and ten crossings. The lower end is 0.60 us inside the 17 to 35 us window.
+     - None needed. The RC is 32 pieces of res_high_po with four and two capacitor units in the ratio, and the decoder bench puts the decision at 17.61 us (fs_cold with low R and C) to 33.59 us (sf_cold with high R and C) over the ten crossings, on the extracted feedback bias. The lower end is 0.61 us inside the 17 to 35 us window.
      - decoder bench at the crossings (doc/runs/crossings-decoder.txt); burst one and zero widths at every corner.
    * - B-2
      - moderate
@@ -258,7 +258,7 @@ After the blocks were built, a second reviewer, given only the specification and
    * - B-6
      - minor
      - A leakage copy at twice the strong switch's width overcompensates, so C_B drifts the other way at about 0.3 mV/ms at ff_hot.
-     - Open. The servo bench's weak-direction slew is 1.11 mV/ms at ff with 0.55 V and 70 C (the right direction), but -0.52 mV/ms at fs with 0.55 V and 70 C, where the pump's leakage outruns its weak side.
+     - Open. The servo bench's weak-direction slew is 1.07 mV/ms at ff with 0.55 V and 70 C (the right direction), but -0.43 mV/ms at fs with 0.55 V and 70 C, where the pump's leakage outruns its weak side (extracted feedback bias). It is listed under crossings in signoff/pending.
      - servo bench at the crossings (doc/runs/crossings-servo.txt).
    * - B-7
      - minor
