@@ -20,8 +20,8 @@ bdiff diff 0 v=v(xamp.gp)-v(xamp.gn)
 
 * the rectified output is a small dc on a large carrier, so the tolerances are tight. At the
 * project's reltol of 1e-4 the pA nodes of the gate bias drift by mV and the output reads 20 %
-* low; vntol of 10 nV stalls the operating point at sf_cold.
-.options gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-7
+* low. Tighter vntol and abstol than these stall the operating point at sf_cold.
+.options gmin=1e-15 reltol=1e-5 abstol=1e-14 vntol=1e-6
 .tran 0.1n {tstop} 0 0.1n
 
 .csparam tstop={tstop}

@@ -50,16 +50,16 @@ The extracted detector has 268 to 302 fF at rfin (detector_r0 bench on the extra
 Results
 -------
 
-Sensitivity from ``benches/ocvs.sp`` at -60 dBm with the amplifier and its bias connected, on the extracted detector, amplifier and bias with the retuned match (``signoff sim signoff/lahra.toml ocvs`` at each corner, amplifier before its speed revision):
+Sensitivity from ``benches/ocvs.sp`` at -60 dBm with the amplifier and its bias connected, on the extracted detector, amplifier and bias with the retuned match. tt, ss_cold, ff_hot and fs_cold come from the CI run of commit 89e31b9, sf_cold from a run of the same bench with its tolerances eased (``signoff sim signoff/lahra.toml ocvs --corner sf_cold,ff_hot``, which gives ff_hot within 0.02 % of the CI run):
 
 =========  ======================  ===================
 corner     at the amplifier input  at the detector
 =========  ======================  ===================
-tt         0.717                   0.861
-ss_cold    0.571                   0.673
-ff_hot     0.555                   0.685
-sf_cold    1.064                   1.280
-fs_cold    0.777                   0.914
+tt         0.823                   0.868
+ss_cold    0.646                   0.677
+ff_hot     0.644                   0.687
+sf_cold    1.220                   1.290
+fs_cold    0.874                   0.916
 =========  ======================  ===================
 
-The specification's 0.7 mV/nW at the amplifier input is missed at ss_cold and ff_hot. At ff_hot the detector converts less per nW than at any other corner, because R0 is lowest there (150 kOhm), and at ss_cold the high capacitor corner moves the match off its centre. The input coupling passes 0.83 to 0.85 of the detector output. doc/failure-ocvs-detuning.rst keeps the attempts.
+The specification's 0.7 mV/nW at the amplifier input is missed at ss_cold and ff_hot. At ff_hot the detector converts less per nW than at any other corner, because R0 is lowest there (150 kOhm), and at ss_cold the high capacitor corner moves the match off its centre. The input coupling passes 0.94 to 0.95 of the detector output. doc/failure-ocvs-detuning.rst keeps the attempts.

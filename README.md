@@ -37,7 +37,7 @@ The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on 
 | burst_tt, symbols at -48 dBm | 4 | BURST_TT | | | | | pending |
 | burst, symbols at -45 dBm | 4 | BURST_ROW | pending |
 | burst_clean, stray clock edges at -45 dBm | 0 | CLEAN_ROW | pending |
-| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.823 | 0.646 | 0.644 | OCVS_SF | 0.874 | pending |
+| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.823 | 0.646 | 0.644 | 1.220 (bench with eased tolerances) | 0.874 | pending |
 | noise, uV rms | <= 200 | 143.6 | 154.8 | 139.1 | 162.8 | 137.9 | met, 37 uV margin |
 | offset, mean + 3 sigma over 30 seeds, mV | within 8 | 7.08 | | | | | met, 0.92 mV margin |
 | offset_minimum (project), mV | >= 1.1 | 2.50 | | | | | met |
