@@ -30,13 +30,13 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The burst rows come from the CI run of commit 677b8c8, the other rows from that of commit 89e31b9, whose circuits are the same. Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). All rows come from the CI run of commit 89e31b9. In that run every burst run was stopped by the bench's 60-minute limit before ngspice finished (about 54 CPU-min each on the extracted core), so the burst rows have no figure. The limit is now 120 minutes. Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
-| burst_tt, symbols at -48 dBm | 4 | BURST_TT | | | | | pending |
-| burst, symbols at -45 dBm | 4 | BURST_ROW | pending |
-| burst_clean, stray clock edges at -45 dBm | 0 | CLEAN_ROW | pending |
+| burst_tt, symbols at -48 dBm | 4 | no figure | | | | | pending |
+| burst, symbols at -45 dBm | 4 | no figure | no figure | no figure | no figure | no figure | pending |
+| burst_clean, stray clock edges at -45 dBm | 0 | no figure | no figure | no figure | no figure | no figure | pending |
 | ocvs, mV/nW at -60 dBm | >= 0.7 | 0.823 | 0.646 | 0.644 | 1.220 (bench with eased tolerances) | 0.874 | pending |
 | noise, uV rms | <= 200 | 143.6 | 154.8 | 139.1 | 162.8 | 137.9 | met, 37 uV margin |
 | offset, mean + 3 sigma over 30 seeds, mV | within 8 | 7.08 | | | | | met, 0.92 mV margin |
@@ -73,6 +73,7 @@ The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy
 | `make netlists` | only the netlists, in build/netlist/ |
 | `make layout` | the drawn blocks from layout/lahra_core.tcl, in build/layout/ |
 | `make plot` | doc/layout.png from the drawn blocks' GDS |
+| `make seeds`, `make strong`, `make crossings` | runs too long for CI (start-up and the -48 dBm burst over 10 seeds, the -20 dBm burst, each block's shortest bench at the crossings of the specification's ranges), recorded under doc/runs/ (doc/runs.rst) |
 | `signoff sim signoff/lahra.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
 `.ci/run` installs what the tests import and calls `make test`.
@@ -84,20 +85,20 @@ The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy
 | xschem/ | one schematic a block, with the reason for each size beside the device, and the block symbols |
 | benches/ | ngspice decks of the specification's benches, the off-chip match, and the burst measurement script |
 | layout/ | the Magic script that draws the analog core, and its plot script |
+| runs/ | the configuration of the crossing corners, used only by `make crossings` |
 | signoff/ | the configurations, the locked limits copied unchanged, and the pending list |
-| doc/ | the design review table, the match tuning, and one note for each design failure met |
+| doc/ | the architecture, the design review table, the layout, the match tuning, the recorded runs, and one note for each design failure met |
 | tests/ | unit tests of the measurement code, their cases, and the planted circuit fault |
 
 ## Run times
 
-Measured in the same run, each a single-threaded ngspice run at tt with eight runs sharing eight cores, so the wall time of one run is close to its CPU time:
+Wall time of one run in the CI run of commit 89e31b9, in which up to eight single-threaded ngspice runs share eight cores, so a run's wall time is close to its CPU time:
 
-| bench | time of one run at tt |
+| bench | time of one run |
 |---|---|
-| burst (235 us at 0.12 ns steps, about 2.1 million points) | 1224 s |
-| ocvs (400 us) | 924 s |
-| startup (20 ms) | 2 s |
-| noise, idle, servo | 1 s each |
-| offset (one of 30 seeds) | under 1 s |
+| burst (235 us at 0.12 ns steps) on the extracted core | over 60 minutes at every corner (stopped at the limit); a later run took over 61 CPU-min |
+| ocvs (12 us at 0.1 ns steps) | 622 to 780 s |
+| startup (20 ms), noise, idle, servo, offset (one seed) | a few seconds each |
+| each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | under a minute |
 
-The whole `signoff run` took 34 minutes on eight cores, bounded by the burst and the slowest ocvs corners. `.ci/run` prints its own wall time as its last line. Its run in a fresh clone with an empty HOME took 2038 s (34 minutes) and ended with SIGNOFF OPEN.
+`.ci/run` prints its own wall time as its last line. Its run in a fresh clone with an empty HOME on commit 89e31b9 took 3695 s (62 minutes), bounded by the burst's 60-minute limit, and ended with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The specification aims at 30 minutes, which the burst bench alone exceeds.
