@@ -30,7 +30,7 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). All rows come from the CI run of commit 89e31b9. In that run every burst run was stopped by the bench's 60-minute limit before ngspice finished (about 54 CPU-min each on the extracted core), so the burst rows have no figure. The limit is now 120 minutes. Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). All rows come from the CI run of commit 89e31b9. In that run every burst run was stopped by the bench's 60-minute limit before ngspice finished (about 54 CPU-min each on the extracted core), so the burst rows have no figure. In a second CI run the six burst runs had used over 70 CPU-min each without finishing when this was written. The limit is now 100 minutes, so that CI stays inside its 120. Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ Wall time of one run in the CI run of commit 89e31b9, in which up to eight singl
 
 | bench | time of one run |
 |---|---|
-| burst (235 us at 0.12 ns steps) on the extracted core | over 60 minutes at every corner (stopped at the limit); a later run took over 61 CPU-min |
+| burst (235 us at 0.12 ns steps) on the extracted core | over 70 CPU-min at every corner, unfinished |
 | ocvs (12 us at 0.1 ns steps) | 622 to 780 s |
 | startup (20 ms), noise, idle, servo, offset (one seed) | a few seconds each |
 | each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | under a minute |
