@@ -23,13 +23,15 @@ xflop rx_clk rx_data 0 0 vlogic vlogic q sky130_fd_sc_hd__dfxtp_1
 
 .csparam vlog = {vlogic}
 
+* klu solves the same matrix as the default solver, about 15 % faster on this deck
+.option klu
+
 .control
 set num_threads=1
 save env xdut.xdec.cmp xdut.clk_lv xdut.data_lv rx_clk rx_data xdut.op xdut.on xdut.xdet.vg
-* no maximum step: the truncation control takes about 0.2 ns steps while the carrier is on and up to
-* the 10 ns print step in the gaps, about half the work of a fixed 0.12 ns limit. On a 12 us pulse at
-* tt the detector output reads 22.9 mV against 23.6 mV at a 0.12 ns and 25.2 mV at a 0.06 ns limit
-tran 10n 235u
+* the carrier needs the fixed 0.12 ns step: left to the truncation control, the step shrinks and the
+* run at tt took longer (doc/failure-burst-run-time.rst)
+tran 10n 235u 0 0.12n
 
 * a failed operating point falls back to a transient op, which can settle with the reference off
 let vg_start = -1

@@ -1,0 +1,41 @@
+Burst bench run time on the extracted core
+==========================================
+
+What was seen
+-------------
+
+On the extracted detector, amplifier and feedback bias the burst deck (235 us of a 433.92 MHz
+carrier at a fixed 0.12 ns maximum step) needs more CPU time than CI can give six runs at once:
+
+- CI run of commit 89e31b9, 60-minute limit: all six burst runs were stopped unfinished.
+- CI run of commit 677b8c8 in this machine's fresh clone, 120-minute limit: five runs finished in
+  107 to 117 minutes of wall time with all four symbols and no stray clock edge; fs_cold was stopped
+  unfinished at 120 minutes.
+- CI run of commit dce8611 (100-minute limit) on the CI machine: all three burst rows met, with the
+  whole spec check at 5981 s, so the burst runs ended close to the limit.
+
+Cause
+-----
+
+The extracted netlist has 441 device instances against about 230 in the schematics (dummies, the
+fingers of the gate bias elements as separate devices, and 835 wiring capacitors), and each of the
+two million 0.12 ns steps evaluates them all. A probe of the first 8 us at tt took 105 s, 68 s of it
+in device evaluation.
+
+Attempts
+--------
+
+- The step left to ngspice's truncation control (``tran 10n 235u``): on a 12 us pulse at tt it took
+  290 thousand Newton iterations against 355 thousand at the fixed step, and the detector output
+  read 22.9 mV against 23.6 mV (25.2 mV at 0.06 ns). Over the whole burst at tt and -48 dBm the run
+  was still unfinished after 72 CPU-min and was stopped, so it is slower than the fixed step there.
+- reltol 1e-3 in place of the project's 1e-4: the detector output read 16.4 mV at 0.12 ns and
+  8.4 mV with the truncation control, against 23.6 mV; rejected.
+
+Fix
+---
+
+The bench keeps the fixed 0.12 ns step and uses KLU, which on the 8 us probe solved the same
+matrix in 90 s against 106 s with the default solver and gave the same operating point. The burst
+limit stays at 100 minutes. The specification's 30-minute aim for CI is not met while the burst
+runs on the extracted core.
