@@ -9,7 +9,7 @@ carrier at a fixed 0.12 ns maximum step) needs more CPU time than CI can give si
 
 - CI run of commit 89e31b9, 60-minute limit: all six burst runs were stopped unfinished.
 - CI run of commit 677b8c8 in this machine's fresh clone, 120-minute limit: five runs finished in
-  107 to 117 minutes of wall time with all four symbols and no stray clock edge; fs_cold was stopped
+  107 to 118 minutes of wall time with all four symbols and no stray clock edge; fs_cold was stopped
   unfinished at 120 minutes.
 - CI run of commit dce8611 (100-minute limit) on the CI machine: all three burst rows met, with the
   whole spec check at 5981 s, so the burst runs ended close to the limit.
