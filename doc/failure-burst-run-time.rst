@@ -39,3 +39,7 @@ The bench keeps the fixed 0.12 ns step and uses KLU, which on the 8 us probe sol
 matrix in 90 s against 106 s with the default solver and gave the same operating point. The burst
 limit stays at 100 minutes. The specification's 30-minute aim for CI is not met while the burst
 runs on the extracted core.
+
+In the CI run of commit 70073c6, on this machine in a fresh clone, the six burst runs with KLU took
+75 to 84 minutes of wall time, all four symbols were decoded at every corner and at -48 dBm at tt,
+and no stray clock edge was counted; the whole CI run took 5128 s.

@@ -30,14 +30,14 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). All rows come from the CI run of commit 89e31b9. In that run every burst run was stopped by the bench's 60-minute limit before ngspice finished (about 54 CPU-min each on the extracted core), so the burst rows have no figure. In a second CI run the six burst runs had used over 70 CPU-min each without finishing when this was written. The limit is now 100 minutes, so that CI stays inside its 120. Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). All rows come from the CI run of commit 70073c6. Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
-| burst_tt, symbols at -48 dBm | 4 | no figure | | | | | pending |
-| burst, symbols at -45 dBm | 4 | no figure | no figure | no figure | no figure | no figure | pending |
-| burst_clean, stray clock edges at -45 dBm | 0 | no figure | no figure | no figure | no figure | no figure | pending |
-| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.823 | 0.646 | 0.644 | 1.220 (bench with eased tolerances) | 0.874 | pending |
+| burst_tt, symbols at -48 dBm | 4 | 4 | | | | | met |
+| burst, symbols at -45 dBm | 4 | 4 | 4 | 4 | 4 | 4 | met |
+| burst_clean, stray clock edges at -45 dBm | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.822 | 0.646 | 0.644 | 1.220 | 0.874 | pending |
 | noise, uV rms | <= 200 | 143.6 | 154.8 | 139.1 | 162.8 | 137.9 | met, 37 uV margin |
 | offset, mean + 3 sigma over 30 seeds, mV | within 8 | 7.08 | | | | | met, 0.92 mV margin |
 | offset_minimum (project), mV | >= 1.1 | 2.50 | | | | | met |
@@ -50,7 +50,7 @@ The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on 
 | sensitivity, model_agreement | | | | | | | pending, no model yet |
 | logic_bench, flow_setup, flow_hold, flow_violations | | | | | | | pending, no correlator yet |
 
-Each drawn block also has its own configuration of kind analog, with zero DRC errors in Magic and in the kit's KLayout deck, an LVS match, and one short row on the block alone (extracted, CI run of commit 89e31b9):
+Each drawn block also has its own configuration of kind analog, with zero DRC errors in Magic and in the kit's KLayout deck, an LVS match, and one short row on the block alone (extracted, CI run of commit 70073c6, with the same figures as the CI run of commit 89e31b9):
 
 | configuration | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Each drawn block also has its own configuration of kind analog, with zero DRC er
 | lahra_fbbias | start_window, ms | 1 to 4 | 2.38 | 3.77 | 1.40 | 3.07 | 2.18 | PASS |
 | lahra_bbamp | amp_noise, uV rms | <= 150 | 107.1 | 116.5 | 104.4 | 122.2 | 107.9 | PASS |
 
-Further figures at tt from the same runs: tail Vsd 128 mV (108 to 155 mV over the corners), detector output 0.868 mV/nW against 0.823 at the amplifier's gates. The planted faults are caught: tests/faults/replica_skew_reversed.patch by offset_minimum, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (10 seeds, -20 dBm, crossings) are recorded under doc/runs/ and described in doc/runs.rst.
+Further figures at tt from the same runs: tail Vsd 128 mV (108 to 155 mV over the corners), detector output 0.868 mV/nW against 0.822 at the amplifier's gates. In the burst runs the detector's peak differential output in the first pulse is 24.0 mV at tt, 18.5 at ss_cold, 20.3 at ff_hot, 35.1 at sf_cold and 25.3 at fs_cold at -45 dBm, and 12.4 mV at tt at -48 dBm. The data decision falls 23.6 to 23.7 us after a pulse starts at tt, 30.5 to 30.8 us at ss_cold (4.2 us inside the window's 35 us end) and 18.57 to 18.65 us at ff_hot (1.57 us inside its 17 us start), and the burst measurement's shortest hold is 4.60 us, at sf_cold. The planted faults are caught: tests/faults/replica_skew_reversed.patch by offset_minimum, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (10 seeds, -20 dBm, crossings) are recorded under doc/runs/ and described in doc/runs.rst.
 
 ## Tools
 
@@ -92,13 +92,14 @@ The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy
 
 ## Run times
 
-Wall time of one run in the CI run of commit 89e31b9, in which up to eight single-threaded ngspice runs share eight cores, so a run's wall time is close to its CPU time:
+Wall time of one run in the CI run of commit 70073c6 in a fresh clone, in which up to eight single-threaded ngspice runs share the machine's eight cores, so a run's wall time is close to its CPU time:
 
 | bench | time of one run |
 |---|---|
-| burst (235 us at 0.12 ns steps) on the extracted core | over 70 CPU-min at every corner, unfinished |
-| ocvs (12 us at 0.1 ns steps) | 622 to 780 s |
-| startup (20 ms), noise, idle, servo, offset (one seed) | a few seconds each |
+| burst (235 us at 0.12 ns steps, KLU) on the extracted core | 75 to 84 minutes at every corner, against its 100-minute limit (doc/failure-burst-run-time.rst) |
+| ocvs (12 us at 0.1 ns steps) | 624 to 721 s |
+| startup (20 ms) | 7 to 8 s |
+| noise, idle, servo, offset (one seed) | a few seconds each |
 | each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | under a minute |
 
-`.ci/run` prints its own wall time as its last line. Its run in a fresh clone with an empty HOME on commit 89e31b9 took 3695 s (62 minutes), bounded by the burst's 60-minute limit, and ended with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The specification aims at 30 minutes, which the burst bench alone exceeds.
+`.ci/run` prints its own wall time as its last line. Its run in a fresh clone with an empty HOME on commit 70073c6 took 5128 s (85 minutes), bounded by the burst runs, exited 0, and ended with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The specification aims at 30 minutes, which the burst bench alone exceeds; the 120-minute limit holds with 35 minutes to spare.
