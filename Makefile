@@ -9,7 +9,7 @@ BURST_RUN := build/signoff/lahra.sim.burst/spec/burst/tt_pin_dbm_-48.0
 
 LAYOUT := build/layout/lahra_detector.mag build/layout/lahra_fbbias.mag build/layout/lahra_bbamp.mag
 
-.PHONY: all netlists layout plot burst test unit signoff clean seeds seeds_startup seeds_burst strong crossings
+.PHONY: all netlists layout plot burst test unit signoff clean seeds seeds_startup seeds_burst strong crossings currents
 all: burst
 
 netlists: $(NETLISTS)
@@ -60,6 +60,7 @@ clean:
 # corner lists go through variables because a comma would split the call
 CROSSINGS := ff_hot_low,ss_cold_high,ss_cold_rclow,ff_hot_rchigh,sf_cold_rchigh,sf_cold_rclow,fs_cold_rchigh,fs_cold_rclow,sf_hot_low,fs_hot_low
 STRONG_CORNERS := tt,sf_cold
+SPEC_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_cold
 RECORD_JOBS ?= 4
 
 define record
@@ -92,3 +93,7 @@ crossings: netlists layout
 	$(call record,crossings-servo,signoff sim runs/lahra_crossings.toml servo --corner $(CROSSINGS) -j $(RECORD_JOBS) --out build/records/crossings-servo)
 	$(call record,crossings-decoder,signoff sim runs/lahra_crossings.toml decoder --corner $(CROSSINGS) -j $(RECORD_JOBS) --out build/records/crossings-decoder)
 	$(call record_failed,doc/runs/crossings-*.txt)
+
+currents: netlists layout
+	$(call record,currents,signoff sim runs/lahra_currents.toml currents --corner $(SPEC_CORNERS) -j $(RECORD_JOBS) --out build/records/currents)
+	$(call record_failed,doc/runs/currents.txt)

@@ -194,7 +194,7 @@ C {lab_pin.sym} 2420 2980 0 1 {name=l113 lab=vr}
 C {lab_pin.sym} 2420 2950 0 1 {name=l114 lab=ps}
 T {asymmetric charge pump on c_b} 0 3350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3500 0 0 {name=M11 L=2 W=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {strong side: 3.8 na at tt through M12 and M39, 0.6 na at sf_cold} 40 3440 0 0 0.2 0.2 {}
+T {strong side: 3.8 na at tt and 0.54 na at sf_cold through M12 and M39 (make currents)} 40 3440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 3470 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} -20 3500 0 0 {name=l116 lab=vbias}
 C {lab_pin.sym} 20 3530 0 1 {name=l117 lab=cu}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 580 4100 0 0 {name=l168 lab=vr}
 C {lab_pin.sym} 620 4130 0 1 {name=l169 lab=cd}
 C {lab_pin.sym} 620 4100 0 1 {name=l170 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 4100 0 0 {name=M14 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {weak side, about 1/190 of its diode} 1240 4040 0 0 0.2 0.2 {}
+T {weak side, about 1/190 of its diode: 12.6 pa at tt, 4.2 to 56 pa over the corners (make currents)} 1240 4040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 4070 0 1 {name=l171 lab=cd}
 C {lab_pin.sym} 1180 4100 0 0 {name=l172 lab=nw}
 C {lab_pin.sym} 1220 4130 0 1 {name=l173 lab=vss}

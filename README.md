@@ -73,7 +73,7 @@ The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy
 | `make netlists` | only the netlists, in build/netlist/ |
 | `make layout` | the drawn blocks from layout/lahra_core.tcl, in build/layout/ |
 | `make plot` | doc/layout.png from the drawn blocks' GDS |
-| `make seeds`, `make strong`, `make crossings` | runs too long for CI (start-up and the -48 dBm burst over 10 seeds, the -20 dBm burst, each block's shortest bench at the crossings of the specification's ranges), recorded under doc/runs/ (doc/runs.rst) |
+| `make seeds`, `make strong`, `make crossings`, `make currents` | runs outside CI, recorded under doc/runs/ (doc/runs.rst): start-up and the -48 dBm burst over 10 seeds, the -20 dBm burst and each block's shortest bench at the crossings of the specification's ranges, which are too long for CI, and the servo's pump currents and the gate bias elements' current at the five corners |
 | `signoff sim signoff/lahra.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
 `.ci/run` installs what the tests import and calls `make test`.
