@@ -1,0 +1,45 @@
+Start-up overshoot of the servo's strong side
+=============================================
+
+The startup bench on the extracted core gives 14.0 ms at tt and 11.4 ms at ff_hot against the 10 ms limit (CI run of commit 70073c6; `signoff sim signoff/lahra.toml startup --corner tt` on commit 1bca92f gives the same 14.0 ms at tt).
+
+What the run shows
+------------------
+
+Read from the tt run's waveform (the bench's deck rerun with vr, vfb and the boost nodes saved, 2 us steps): start falls 2.39 ms after the supply ramp begins. vout is then 305 mV, 43 mV above the replica's trip of about 262 mV, and the pump's strong side lifts C_B at about 75 mV/ms. vout crosses the trip at 2.66 ms, but the replica's output vr reaches half the rail only at 2.78 ms, so the strong side pumps for another 115 us: vcb rises to 251.4 mV against its settled 246.9 mV, and vout falls to 248.2 mV, 11.5 mV under its settled 259.7 mV. From there only the weak side acts. vcb falls at about 0.23 mV/ms and vout rises at about 0.58 mV/ms, and vout last crosses 3 mV under the bench's final level 14.0 ms after the ramp begins. That final level, the mean over 19 to 20 ms, is 258.2 mV, still 1.5 mV under the operating point and drifting 0.51 mV/ms, so the 14.0 ms is itself early.
+
+Cause
+-----
+
+vr rises slowly because the replica inverter is current-starved by M8, which carries a quarter of the comparator's limit, and vr carries 86 fF of wiring in the extracted bias (it runs in three routing channels) besides the gates of M12, M39, M41, M13 and M44. The time after start is roughly the strong-to-weak ratio (298 at tt, doc/runs/currents.txt) times that lag. The row is met at ss_cold, sf_cold and fs_cold (6.2, 4.9 and 7.9 ms in the same CI run); at ss_cold and sf_cold the strong side is only 1.10 and 0.54 nA, so the same lag lifts vcb far less.
+
+Attempts
+--------
+
+Each attempt ran the startup bench's deck, as `signoff sim` writes it, on a copy of the extracted netlist with the change applied by hand, unless it says drawn. Settling times in ms at tt, ss_cold, ff_hot, sf_cold and fs_cold, against 10 ms.
+
+======  ==================================================================  =======================================
+number  change                                                              result
+======  ==================================================================  =======================================
+1       strong side lowered: M11 W 0.42, L 2 (about 0.53 of its current)    tt 10.38 (tt only)
+        M11 W 0.42, L 3                                                     7.35, 15.40, 5.63, 5.68, 16.88
+        M11 W 0.42, L 4                                                     5.79, not settled, 2.23, 6.25, not
+                                                                            settled (vout drifts 6.7 and 1.2
+                                                                            mV/ms at 20 ms)
+2       replica inverter (M8, M9, M10) doubled as two parallel copies,      8.15, 5.97, 6.89, 4.91, 6.77; idle
+        so its trip stays (vout settles at 259.73 mV at tt as before)       bench at ff_hot 199.12 nW
+        the same, drawn as two fingers for M8 and M9 and two devices for    tt 9.05, ff_hot 7.59 (drawn, other
+        M10, DRC clean, on its own extraction                               corners not run); idle bench at
+                                                                            ff_hot 204.07 nW against 200
+        three parallel copies                                               4.63, 5.84, 3.52, 4.92, 4.99; idle
+                                                                            bench at ff_hot 204.91 nW
+        two copies with M11 W 0.42, L 2                                     3.92, 10.53, 4.92, 4.92, 9.96
+3       weak side doubled: M14 L 10 instead of 20                           10.25, 6.37, 8.51, 4.94, 11.54
+======  ==================================================================  =======================================
+
+None was kept. A weaker strong side leaves the cold corners too slow to pull C_B up after start. A faster replica meets the row at every corner, but its current at ff_hot breaks the idle-power limit there, which is met by 1.6 nW (198.39 nW, idle bench, extracted core). The drawn version (attempt 2) was reverted. A stronger weak side shortens the return at tt but lengthens it at fs_cold.
+
+Next
+----
+
+The lag is the replica's current over vr's capacitance, and most of that capacitance is wiring. Routing vr in one channel next to its devices would speed vr at no cost in current. Another option is a pull-up boost for vr that outlasts start by a few hundred us, or a strong side that follows the reference less steeply, so that it stays where the cold corners need it and falls at tt and ff_hot.

@@ -37,12 +37,12 @@ The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on 
 | burst_tt, symbols at -48 dBm | 4 | 4 | | | | | met |
 | burst, symbols at -45 dBm | 4 | 4 | 4 | 4 | 4 | 4 | met |
 | burst_clean, stray clock edges at -45 dBm | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.822 | 0.646 | 0.644 | 1.220 | 0.874 | pending |
+| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.822 | 0.646 | 0.644 | 1.220 | 0.874 | pending after three attempts (doc/failure-ocvs-detuning.rst) |
 | noise, uV rms | <= 200 | 143.6 | 154.8 | 139.1 | 162.8 | 137.9 | met, 37 uV margin |
 | offset, mean + 3 sigma over 30 seeds, mV | within 8 | 7.08 | | | | | met, 0.92 mV margin |
 | offset_minimum (project), mV | >= 1.1 | 2.50 | | | | | met |
 | offset_corners (project), no mismatch, mV | 1.1 to 8 | 3.78 | 5.48 | 3.12 | 4.76 | 6.36 | met |
-| startup, ms | <= 10 | 14.0 | 6.2 | 11.4 | 4.9 | 7.9 | pending |
+| startup, ms | <= 10 | 14.0 | 6.2 | 11.4 | 4.9 | 7.9 | pending after three attempts (doc/failure-startup-overshoot.rst) |
 | servo_stability, degrees | >= 45 | 72.5 | 86.0 | 90.3 | 76.8 | 90.1 | met |
 | idle_power, nW | <= 150 | 123.7 | | | | | met |
 | idle_power_stretch, nW | <= 80 | 123.7 | | | | | missed (stretch) |
