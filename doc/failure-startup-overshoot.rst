@@ -37,9 +37,17 @@ number  change                                                              resu
 3       weak side doubled: M14 L 10 instead of 20                           10.25, 6.37, 8.51, 4.94, 11.54
 ======  ==================================================================  =======================================
 
-None was kept. A weaker strong side leaves the cold corners too slow to pull C_B up after start. A faster replica meets the row at every corner, but its current at ff_hot breaks the idle-power limit there, which is met by 1.6 nW (198.39 nW, idle bench, extracted core). The drawn version (attempt 2) was reverted. A stronger weak side shortens the return at tt but lengthens it at fs_cold.
+A weaker strong side leaves the cold corners too slow to pull C_B up after start. A faster replica meets the row at every corner, but its current at ff_hot breaks the idle-power limit there, which is met by 1.6 nW (198.39 nW, idle bench, extracted core); its drawn version was reverted. A stronger weak side shortens the return at tt but lengthens it at fs_cold.
 
-Next
-----
+Fix
+---
 
-The lag is the replica's current over vr's capacitance, and most of that capacitance is wiring. Routing vr in one channel next to its devices would speed vr at no cost in current. Another option is a pull-up boost for vr that outlasts start by a few hundred us, or a strong side that follows the reference less steeply, so that it stays where the cold corners need it and falls at tt and ff_hot.
+The lag is the replica's current over vr's capacitance, and most of that capacitance was wiring: vr ran from the spine at the far left through three channels to devices in the middle of both rows and to M45 at the right end. The layout script now gives vr the first spine and the tracks nearest the rows in all three channels, and places vr's devices (M10, M44, M13 in the nmos row; M45, M9, M8 and the pump switches M41, M39, M12 in the pmos row) at the left of both rows, after the start-up kick devices M6, M7 and M5. The schematic and the replica's current are unchanged.
+
+Steps, each on its own extraction (startup bench unless named; ms at tt, ss_cold, ff_hot, sf_cold and fs_cold):
+
+- vr's devices at the very front of both rows and vr's spine first: vr wiring 36.8 fF, startup 8.85, 6.13, 7.19, 5.11, 7.13 ms, but the feedback bias's own start_window row at ss_cold became 4.002 ms against its 4 ms limit, because su's devices had moved right and su's wiring took part of the kick.
+- su's devices back at the front and vr's after them: start_window passes, vr wiring 48.7 fF, startup 11.40 ms at tt.
+- as the last, with vr also on the track nearest each row: vr wiring 35.3 fF, startup 8.22, 5.79, 6.76, 5.00, 7.09 ms, start_window at most 3.85 ms (ss_cold, 0.15 ms or 3.8 % inside its limit), idle at ff_hot 198.39 nW as before, servo phase margin at tt 80.2 degrees, offset over 30 seeds 7.37 mV against 8 (0.63 mV margin) and offset at tt without mismatch 3.69 mV. This is the layout kept.
+
+These runs used `signoff sim` with the project's decks on a separate checkout of the project, one corner at a time. The row stands met at tt with 1.78 ms (18 %) of margin, the smallest of the five.

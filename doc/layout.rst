@@ -40,7 +40,7 @@ The matched structures are drawn as follows.
 Feedback bias
 -------------
 
-lahra_fbbias is drawn on one side of its channels. From the bottom up it holds the four folded reference resistors (res_high_po_0p35, 24 folds each) with a channel of their own, the nmos row, the pmos row and the capacitor field. The pmos with wells on vdd share one n-well, and the four with wells on other nets (tr, vcm, ps, bs) stand at the end of the row in wells of their own. A spine at the left joins the channels.
+lahra_fbbias is drawn on one side of its channels. From the bottom up it holds the four folded reference resistors (res_high_po_0p35, 24 folds each) with a channel of their own, the nmos row, the pmos row and the capacitor field. The pmos with wells on vdd share one n-well, and those with wells on other nets stand in wells of their own: M45 (ps) near the left, beside the replica inverter, and the three on tr, vcm and bs at the end of the row. A spine at the left joins the channels. The replica's output vr, which switches the charge pump, has the first spine and the tracks nearest the rows, and its devices stand at the left of both rows just after the start-up kick devices on su, so that its wiring is 35 fF instead of 86 fF; that wiring sets how far the pump's strong side overshoots after start (doc/failure-startup-overshoot.rst).
 
 C_B is an array of 27 cap_mim_m3_1 units of 30 x 30 um in six columns, every unit with its top plate on vcb and its bottom plate on vss, so the risers of a column share one net each. The start timer's two 30 x 22 um units and the 4 x 4 um kick capacitor stand in a column of their own at the left, over the devices they load.
 

@@ -621,28 +621,31 @@ proc poly_res {name kind cx cy flip a b chan} {
 proc fbbias {} {
   new_cell lahra_fbbias
 
-  channel a -5.5 -1 {vbias su vcm vh ta tb start vr bu lk cd vcb nw cb2 tr2 vfb nb rs vss}
+  # vr (the replica's output, which switches the pump) on the tracks nearest the rows, its spine
+  # first and its devices next to su's at the left: its wiring sets how long the strong side runs
+  # past the trip after start (doc/failure-startup-overshoot.rst)
+  channel a -5.5 -1 {vr vbias su vcm vh ta tb start bu lk cd vcb nw cb2 tr2 vfb nb rs vss}
   channel r -62.0 -1 {r1 r2 r3 rs vss}
-  channel b 5.5 1 {vout nb su tc ta tb start vr lk nw vcb vbias vdd tr vss vcm rl ps cu bs bu bv cs lm tr2}
-  channel c 45.9 1 {vbias ta tb vout vr vcm vss tc vdd vcb su}
+  channel b 5.5 1 {vr vout nb su tc ta tb start lk nw vcb vbias vdd tr vss vcm rl ps cu bs bu bv cs lm tr2}
+  channel c 45.9 1 {vr vbias ta tb vout vcm vss tc vdd vcb su}
 
   set x 0.0
   foreach {name gap g a b body} {
-    M3  0   nb   nb   vss  vss
-    M4  0.6 nb   vbias rs  vss
-    M6  0.6 nb   su   vss  vss
+    M6  0   nb   su   vss  vss
     M7  0.6 su   vbias vss vss
+    M10 0.6 vout vr   vss  vss
+    M44 0.6 vr   bu   vss  vss
+    M43 0.6 tb   bu   vss  vss
+    M13 0.6 vr   vcb  cd   vss
+    M38 0.6 lk   cd   vss  vss
+    M37 0.6 lk   lk   vss  vss
+    M3  1.2 nb   nb   vss  vss
+    M4  0.6 nb   vbias rs  vss
     M20 0.6 nb   vcm  vh   vss
     M35 0.6 nb   vh   vss  vss
     M23 0.6 tc   ta   vss  vss
     M25 0.6 ta   tb   vss  vss
     M27 0.6 tb   start vss vss
-    M10 0.6 vout vr   vss  vss
-    M43 0.6 tb   bu   vss  vss
-    M44 0.6 vr   bu   vss  vss
-    M37 0.6 lk   lk   vss  vss
-    M38 0.6 lk   cd   vss  vss
-    M13 0.6 vr   vcb  cd   vss
     M14 0.6 nw   cd   vss  vss
     M16 0.6 nw   nw   vss  vss
     M33 0.6 nw   cb2  vss  vss
@@ -654,30 +657,30 @@ proc fbbias {} {
 
   set x 0.0
   foreach {name gap g a b body} {
+    M5  0   vss  su    vdd  vdd
+    M45 1.5 vbias vr   ps   ps
+    M9  1.5 vout vr    rl   vdd
+    M8  0   vbias rl   vdd  vdd
+    M46 0   tb   ps    vdd  vdd
+    M41 0   vr   vcb   bv   vdd
+    M39 0   vr   vcb   cs   vdd
+    M12 0   vr   cs    cu   vdd
+    M11 0   vbias cu   vdd  vdd
+    M42 0   tb   bv    bu   vdd
+    M32 0   tb   bs    vdd  vdd
     M1  0   vbias vbias vdd vdd
     M2  0   vbias nb   vdd  vdd
-    M5  0   vss  su    vdd  vdd
     M29 0   vbias tr   vdd  vdd
     M21 0   vbias tc   vdd  vdd
     M22 0   tc   ta    vdd  vdd
     M24 0   ta   tb    vdd  vdd
     M26 0   tb   start vdd  vdd
-    M8  0   vbias rl   vdd  vdd
-    M9  0   vout vr    rl   vdd
-    M46 0   tb   ps    vdd  vdd
-    M11 0   vbias cu   vdd  vdd
-    M32 0   tb   bs    vdd  vdd
-    M42 0   tb   bv    bu   vdd
-    M41 0   vr   vcb   bv   vdd
-    M12 0   vr   cs    cu   vdd
-    M39 0   vr   vcb   cs   vdd
     M36 0   vdd  lm    vdd  vdd
     M40 0   vdd  lk    lm   vdd
     M15 0   vbias nw   vdd  vdd
     M17 0   vbias tr2  vdd  vdd
     M30 1.5 vbias vss  tr   tr
     M19 1.5 vcm  vcm   tr   vcm
-    M45 1.5 vbias vr   ps   ps
     M31 1.5 vbias bu   bs   bs
   } {
     set x [place_next $name fb_$name $x $gap 35.3 0 $g $a $b $body b c]
@@ -708,6 +711,7 @@ proc fbbias {} {
 
   set x -2.0
   spines $x {
+    vr    {a b c}
     vbias {a b c}
     su    {a b c}
     vcm   {a b c}
@@ -717,7 +721,6 @@ proc fbbias {} {
     ta    {a b c}
     tb    {a b c}
     start {a b}
-    vr    {a b c}
     bu    {a b}
     lk    {a b}
     vcb   {a b c}

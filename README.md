@@ -30,7 +30,7 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). All rows come from the CI run of commit 70073c6. Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). All rows come from the CI run of commit 70073c6, except startup, which comes from `signoff sim` runs after the feedback bias's vr wiring was shortened (doc/failure-startup-overshoot.rst). Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on 
 | offset, mean + 3 sigma over 30 seeds, mV | within 8 | 7.08 | | | | | met, 0.92 mV margin |
 | offset_minimum (project), mV | >= 1.1 | 2.50 | | | | | met |
 | offset_corners (project), no mismatch, mV | 1.1 to 8 | 3.78 | 5.48 | 3.12 | 4.76 | 6.36 | met |
-| startup, ms | <= 10 | 14.0 | 6.2 | 11.4 | 4.9 | 7.9 | pending after three attempts (doc/failure-startup-overshoot.rst) |
+| startup, ms | <= 10 | 8.22 | 5.79 | 6.76 | 5.00 | 7.09 | met, 1.78 ms (18 %) margin at tt; `signoff sim` on the feedback bias with vr rerouted, not yet a CI run (doc/failure-startup-overshoot.rst) |
 | servo_stability, degrees | >= 45 | 72.5 | 86.0 | 90.3 | 76.8 | 90.1 | met |
 | idle_power, nW | <= 150 | 123.7 | | | | | met |
 | idle_power_stretch, nW | <= 80 | 123.7 | | | | | missed (stretch) |
