@@ -19,3 +19,5 @@ currents      currents.txt               the servo's pump currents and the gate 
 The crossings are the corners of runs/lahra_crossings.toml, which adds ten corners to the five of the specification: ff at 0.55 V and 70 C, ss at 0.65 V and 0 C, ss and ff with the opposite resistor and capacitor corner, sf and fs with the high and with the low resistor and capacitor corner, and sf and fs at 0.55 V and 70 C. Every record comes from the extracted detector, amplifier and feedback bias, with the decoder and level shifters as schematics. A mismatch record gives each figure's range and sigma over its seeds.
 
 The currents bench (benches/currents.sp, configured in runs/lahra_currents.toml) takes seconds a corner. It closes the receiver's bias loop with the inputs at rest, reads the gate bias elements' current on a copy of one element held at the control line's and vcm's voltages, then holds C_B of a second feedback bias at the closed loop's level and reads the charge pump's current into it with the replica input 50 mV below and 50 mV above the closed loop's vout: the weak side below, the strong side above. Its record at the five corners (extracted amplifier and feedback bias, decoder schematic) gives the strong side as 3.77 nA at tt, 1.10 at ss_cold, 5.86 at ff_hot, 0.54 at sf_cold and 4.31 at fs_cold, the weak side as 12.6, 4.2, 56.0, 6.8 and 19.7 pA, and the gate bias elements' current as 5.3 pA, 0.11 pA, 13.1 pA, 17 fA and 6.5 pA.
+
+The -48 dBm seeds and the -20 dBm burst were run on commit 4486303, whose feedback-bias layout still routed vr from the far-left spine through the middle of both rows; commit 7f474d2 moved vr's devices and tracks (doc/failure-startup-overshoot.rst) and the two records have not been run again since. The -20 dBm record holds no figure: both runs, at tt and sf_cold, were stopped unfinished by the burst bench's 100-minute limit after about 100 CPU-min each, with seven burst runs at once on eight cores.
