@@ -20,4 +20,6 @@ The crossings are the corners of runs/lahra_crossings.toml, which adds ten corne
 
 The currents bench (benches/currents.sp, configured in runs/lahra_currents.toml) takes seconds a corner. It closes the receiver's bias loop with the inputs at rest, reads the gate bias elements' current on a copy of one element held at the control line's and vcm's voltages, then holds C_B of a second feedback bias at the closed loop's level and reads the charge pump's current into it with the replica input 50 mV below and 50 mV above the closed loop's vout: the weak side below, the strong side above. Its record at the five corners (extracted amplifier and feedback bias, decoder schematic) gives the strong side as 3.77 nA at tt, 1.10 at ss_cold, 5.86 at ff_hot, 0.54 at sf_cold and 4.31 at fs_cold, the weak side as 12.6, 4.2, 56.0, 6.8 and 19.7 pA, and the gate bias elements' current as 5.3 pA, 0.11 pA, 13.1 pA, 17 fA and 6.5 pA.
 
-The -48 dBm seeds and the -20 dBm burst were run on commit 4486303, whose feedback-bias layout still routed vr from the far-left spine through the middle of both rows; commit 7f474d2 moved vr's devices and tracks (doc/failure-startup-overshoot.rst) and the two records have not been run again since. The -20 dBm record holds no figure: both runs, at tt and sf_cold, were stopped unfinished by the burst bench's 100-minute limit after about 100 CPU-min each, with seven burst runs at once on eight cores.
+The -48 dBm seeds and the -20 dBm burst were run on commit 1bca92f, whose circuit and layout are those of commit 4486303 and whose feedback-bias layout still routed vr from the far-left spine through the middle of both rows; commit 7f474d2 moved vr's devices and tracks (doc/failure-startup-overshoot.rst) and the two records have not been run again since. The -20 dBm record holds no figure: both runs, at tt and sf_cold, were stopped unfinished by the burst bench's 100-minute limit after about 100 CPU-min each, with seven burst runs at once on eight cores.
+
+In the -48 dBm seeds record the run without mismatch decodes all four symbols with no stray clock edge (decisions 23.64 to 23.79 us, shortest hold 7.21 us). Of the ten mismatch samples, samples 1 to 9 each took 88 to 92 minutes of wall time with five to seven burst runs at once; their post logs in the run folders (not committed, as they are run output) show four symbols and no stray edge in every one, decisions from 23.39 to 24.11 us after a pulse starts, the shortest hold 6.41 us, and detector peaks of 8.0 to 13.2 mV. Sample 10 was stopped 8 minutes in to leave the cores to a CI run, so `signoff sim` reports 1 of 10 mismatch runs failed and prints no mismatch statistics, and the record's exit status is 1.
