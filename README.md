@@ -30,20 +30,20 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). All rows come from the CI run of commit 70073c6, except startup, which comes from `signoff sim` runs after the feedback bias's vr wiring was shortened (doc/failure-startup-overshoot.rst). Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The burst rows and the 30-seed offset come from the CI run of commit 70073c6. The other rows come from the benches of the CI run of commit 98a2d47, after the feedback bias's vr wiring was shortened (doc/failure-startup-overshoot.rst); they were read from that run's folders while its last burst runs were still going, so that run's verdict is not given here. Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
 | burst_tt, symbols at -48 dBm | 4 | 4 | | | | | met |
 | burst, symbols at -45 dBm | 4 | 4 | 4 | 4 | 4 | 4 | met |
 | burst_clean, stray clock edges at -45 dBm | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.822 | 0.646 | 0.644 | 1.220 | 0.874 | pending after three attempts (doc/failure-ocvs-detuning.rst) |
-| noise, uV rms | <= 200 | 143.6 | 154.8 | 139.1 | 162.8 | 137.9 | met, 37 uV margin |
+| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.821 | 0.646 | 0.645 | 1.221 | 0.878 | pending after three attempts (doc/failure-ocvs-detuning.rst) |
+| noise, uV rms | <= 200 | 143.4 | 154.6 | 138.9 | 162.6 | 137.7 | met, 37 uV margin |
 | offset, mean + 3 sigma over 30 seeds, mV | within 8 | 7.08 | | | | | met, 0.92 mV margin |
 | offset_minimum (project), mV | >= 1.1 | 2.50 | | | | | met |
-| offset_corners (project), no mismatch, mV | 1.1 to 8 | 3.78 | 5.48 | 3.12 | 4.76 | 6.36 | met |
-| startup, ms | <= 10 | 8.22 | 5.79 | 6.76 | 5.00 | 7.09 | met, 1.78 ms (18 %) margin at tt; `signoff sim` on the feedback bias with vr rerouted, not yet a CI run (doc/failure-startup-overshoot.rst) |
-| servo_stability, degrees | >= 45 | 72.5 | 86.0 | 90.3 | 76.8 | 90.1 | met |
+| offset_corners (project), no mismatch, mV | 1.1 to 8 | 3.69 | 5.40 | 3.10 | 4.67 | 6.36 | met |
+| startup, ms | <= 10 | 8.22 | 5.79 | 6.76 | 5.00 | 7.09 | met, 1.78 ms (18 %) margin at tt (doc/failure-startup-overshoot.rst) |
+| servo_stability, degrees | >= 45 | 80.2 | 88.4 | 90.3 | 83.8 | 90.5 | met |
 | idle_power, nW | <= 150 | 123.7 | | | | | met |
 | idle_power_stretch, nW | <= 80 | 123.7 | | | | | missed (stretch) |
 | idle_power_corners (project), nW | <= 200 | 123.7 | 87.3 | 198.4 | 75.3 | 112.8 | met, 1.6 nW (0.8 %) margin at ff_hot |
