@@ -30,7 +30,7 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The burst rows and the 30-seed offset come from the CI run of commit 70073c6. The other rows come from the benches of the CI run of commit 98a2d47, after the feedback bias's vr wiring was shortened (doc/failure-startup-overshoot.rst); they were read from that run's folders while its last burst runs were still going, so that run's verdict is not given here. Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The burst rows and the 30-seed offset come from the CI run of commit 70073c6. The other rows come from the benches of the CI run of commit 98a2d47, after the feedback bias's vr wiring was shortened (doc/failure-startup-overshoot.rst); that run, in a fresh clone with an empty HOME, decoded four symbols with no stray edge in all six burst runs, exited 0 after 5546 s, and ended with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
