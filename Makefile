@@ -84,7 +84,7 @@ seeds_burst: netlists layout
 	$(call record_failed,doc/runs/seeds-burst.txt)
 
 strong: netlists layout
-	$(call record,strong-burst,signoff sim signoff/lahra.toml burst --corner $(STRONG_CORNERS) -j 2 --at pin_dbm=-20 --out build/records/strong-burst)
+	$(call record,strong-burst,signoff sim runs/lahra_strong.toml burst --corner $(STRONG_CORNERS) -j 2 --at pin_dbm=-20 --out build/records/strong-burst)
 	$(call record_failed,doc/runs/strong-*.txt)
 
 crossings: netlists layout
