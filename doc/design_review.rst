@@ -233,7 +233,7 @@ After the blocks were built, a second reviewer, given only the specification and
    * - B-1
      - moderate
      - Taking the RC as xhigh_po pieces and 30 by 25 um units, the decision would come at 13.1 us at ff_hot with low R and C, close to a zero pulse stretched by the detector's fall.
-     - None needed. The RC is 32 pieces of res_high_po with four and two capacitor units in the ratio, and the decoder bench puts the decision at 17.61 us (fs_cold with low R and C) to 33.59 us (sf_cold with high R and C) over the ten crossings, on the extracted feedback bias. The lower end is 0.61 us inside the 17 to 35 us window.
+     - None needed. The RC is 32 pieces of res_high_po with four and two capacitor units in the ratio, and the decoder bench puts the decision at 17.61 us (fs_cold with low R and C) to 33.75 us (sf_cold with high R and C) over the ten crossings, on the extracted feedback bias (make crossings, run of commit a3936cc). The lower end is 0.61 us inside the 17 to 35 us window and the upper end 1.25 us.
      - decoder bench at the crossings (doc/runs/crossings-decoder.txt); burst one and zero widths at every corner.
    * - B-2
      - moderate
