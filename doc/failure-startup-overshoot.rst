@@ -51,3 +51,8 @@ Steps, each on its own extraction (startup bench unless named; ms at tt, ss_cold
 - as the last, with vr also on the track nearest each row: vr wiring 35.3 fF, startup 8.22, 5.79, 6.76, 5.00, 7.09 ms, start_window at most 3.85 ms (ss_cold, 0.15 ms or 3.8 % inside its limit), idle at ff_hot 198.39 nW as before, servo phase margin at tt 80.2 degrees, offset over 30 seeds 7.37 mV against 8 (0.63 mV margin) and offset at tt without mismatch 3.69 mV. This is the layout kept.
 
 These runs used `signoff sim` with the project's decks on a separate checkout of the project, one corner at a time. The row stands met at tt with 1.78 ms (18 %) of margin, the smallest of the five.
+
+Over mismatch
+-------------
+
+The same overshoot still shows over mismatch. `make seeds_startup` on commit a3936cc (extracted core, ten seeds at tt, doc/runs/seeds-startup.txt) settles in 4.01 to 12.00 ms. Sample 2 misses the row at 12.00 ms: a copy of its deck run with the waveforms written shows the strong side stopping near 3 ms with vout 7 mV below the level it settles to, and the weak side alone bringing it back at 0.45 mV/ms. Sample 10 settles in 9.65 ms. The startup row is judged without mismatch and stays met; the seed record stays a listed miss in signoff/pending (burst_seeds), with no fix attempted yet. A fix would cut the strong side's overshoot further (less lag on vr, or a strong side that stops before vout reaches the trip), and must keep idle at ff_hot inside its 1.6 nW margin.

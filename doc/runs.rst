@@ -20,7 +20,7 @@ The crossings are the corners of runs/lahra_crossings.toml, which adds ten corne
 
 The currents bench (benches/currents.sp, configured in runs/lahra_currents.toml) takes seconds a corner. It closes the receiver's bias loop with the inputs at rest, reads the gate bias elements' current on a copy of one element held at the control line's and vcm's voltages, then holds C_B of a second feedback bias at the closed loop's level and reads the charge pump's current into it with the replica input 50 mV below and 50 mV above the closed loop's vout: the weak side below, the strong side above. Its record at the five corners (extracted amplifier and feedback bias, decoder schematic) gives the strong side as 3.77 nA at tt, 1.10 at ss_cold, 5.86 at ff_hot, 0.54 at sf_cold and 4.31 at fs_cold, the weak side as 12.6, 4.2, 56.0, 6.8 and 19.7 pA, and the gate bias elements' current as 5.3 pA, 0.11 pA, 13.1 pA, 17 fA and 6.5 pA.
 
-Start-up over the ten mismatch seeds settles in 6.40, 11.99, 4.01, 4.69, 8.29, 7.11, 5.03, 5.56, 5.35 and 9.65 ms (samples 1 to 10), against 8.22 ms without mismatch, so sample 2 misses the startup row's 10 ms and sample 10 meets it by 0.35 ms. A copy of sample 2's deck, run with the waveforms written, shows why: the strong side stops near 3 ms with vout 7 mV below the level it settles to, and vout climbs back on the weak side alone at 0.45 mV/ms, which is still 0.3 mV/ms at 20 ms. This is the overshoot of doc/failure-startup-overshoot.rst, made larger by the replica's mismatch.
+Start-up over the ten mismatch seeds settles in 6.40, 12.00, 4.01, 4.69, 8.29, 7.11, 5.03, 5.56, 5.35 and 9.65 ms (samples 1 to 10), against 8.22 ms without mismatch, so sample 2 misses the startup row's 10 ms and sample 10 meets it by 0.35 ms. A copy of sample 2's deck, run with the waveforms written, shows why: the strong side stops near 3 ms with vout 7 mV below the level it settles to, and vout climbs back on the weak side alone at 0.45 mV/ms, which is still 0.3 mV/ms at 20 ms. This is the overshoot of doc/failure-startup-overshoot.rst, made larger by the replica's mismatch.
 
 The -48 dBm seeds and the -20 dBm burst were run on commit 1bca92f, whose circuit and layout are those of commit 4486303 and whose feedback-bias layout still routed vr from the far-left spine through the middle of both rows; commit 7f474d2 moved vr's devices and tracks (doc/failure-startup-overshoot.rst) and the two records have not been run again since. The -20 dBm record holds no figure: both runs, at tt and sf_cold, were stopped unfinished by the burst bench's 100-minute limit after about 100 CPU-min each, with seven burst runs at once on eight cores.
 
