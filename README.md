@@ -85,7 +85,7 @@ The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy
 | xschem/ | one schematic a block, with the reason for each size beside the device, and the block symbols |
 | benches/ | ngspice decks of the specification's benches, the off-chip match, and the burst measurement script |
 | layout/ | the Magic script that draws the analog core, and its plot script |
-| runs/ | the configuration of the crossing corners, used only by `make crossings` |
+| runs/ | configurations used only by runs outside CI: the crossing corners (`make crossings`), the currents bench (`make currents`) and the -20 dBm burst with doubled time-outs (`make strong`) |
 | signoff/ | the configurations, the locked limits copied unchanged, and the pending list |
 | doc/ | the architecture, the design review table, the layout, the match tuning, the recorded runs, and one note for each design failure met |
 | tests/ | unit tests of the measurement code, their cases, and the planted circuit fault |
