@@ -80,11 +80,11 @@ seeds_startup: netlists layout
 	$(call record_failed,doc/runs/seeds-startup.txt)
 
 seeds_burst: netlists layout
-	$(call record,seeds-burst,signoff sim signoff/lahra.toml burst --corner tt --samples 10 -j $(RECORD_JOBS) --at pin_dbm=-48 --out build/records/seeds-burst)
+	$(call record,seeds-burst,signoff sim runs/lahra_long.toml burst --corner tt --samples 10 -j $(RECORD_JOBS) --at pin_dbm=-48 --out build/records/seeds-burst)
 	$(call record_failed,doc/runs/seeds-burst.txt)
 
 strong: netlists layout
-	$(call record,strong-burst,signoff sim runs/lahra_strong.toml burst --corner $(STRONG_CORNERS) -j 2 --at pin_dbm=-20 --out build/records/strong-burst)
+	$(call record,strong-burst,signoff sim runs/lahra_long.toml burst --corner $(STRONG_CORNERS) -j 2 --at pin_dbm=-20 --out build/records/strong-burst)
 	$(call record_failed,doc/runs/strong-*.txt)
 
 crossings: netlists layout

@@ -19,7 +19,7 @@ First review
      - serious
      - The servo sensed vfb, so the amplifier offset times its gain reached vout and about 30 % of dies idled with the comparator high.
      - The servo senses vout through a skewed replica of the comparator and trims the mirror at vfb, so the amplifier offset sits inside the loop.
-     - offset bench over 30 seeds at tt (row offset and the project row offset_minimum). Start-up over 10 seeds and the -48 dBm burst over mismatch seeds at tt are make targets recorded under doc/runs/ (doc/runs.rst), both on the feedback-bias layout before vr was rerouted; the burst record lacks its tenth sample (signoff/pending).
+     - offset bench over 30 seeds at tt (row offset and the project row offset_minimum). Start-up over 10 seeds and the -48 dBm burst over mismatch seeds at tt are make targets recorded under doc/runs/ (doc/runs.rst), on commit a3936cc; start-up misses in one of the ten samples (12.00 ms) and the burst record is incomplete, as three samples hit the bench's time-out and five were stopped (signoff/pending).
    * - DR-2
      - serious
      - A tail current set by an inverter trip follows the crossover law and moves about 10x over corners.

@@ -43,3 +43,8 @@ runs on the extracted core.
 In the CI run of commit 70073c6, on this machine in a fresh clone, the six burst runs with KLU took
 75 to 84 minutes of wall time, all four symbols were decoded at every corner and at -48 dBm at tt,
 and no stray clock edge was counted; the whole CI run took 5128 s.
+
+Records outside CI
+------------------
+
+The make targets that record bursts ran into the same limit on commit a3936cc (doc/runs.rst): with eight runs at once the -48 dBm burst at tt took 98.4 to 99.3 minutes where it finished, and three mismatch samples were stopped by the 100-minute limit; the -20 dBm burst took 115.5 and 117.5 minutes and finished only because its configuration doubled the time-outs. The limit in signoff/lahra.toml is CI's and stays. `make seeds_burst` and `make strong` now run through runs/lahra_long.toml, which includes signoff/lahra.toml and sets patience = 2, so a record is stopped at 200 minutes a run instead.

@@ -58,7 +58,7 @@ Each drawn block also has its own configuration of kind analog, with zero DRC er
 | lahra_fbbias | start_window, ms | 1 to 4 | 2.38 | 3.77 | 1.40 | 3.07 | 2.18 | PASS |
 | lahra_bbamp | amp_noise, uV rms | <= 150 | 107.1 | 116.5 | 104.4 | 122.2 | 107.9 | PASS |
 
-Further figures at tt from the same runs: tail Vsd 128 mV (108 to 155 mV over the corners), detector output 0.868 mV/nW against 0.822 at the amplifier's gates. In the burst runs the detector's peak differential output in the first pulse is 24.0 mV at tt, 18.5 at ss_cold, 20.3 at ff_hot, 35.1 at sf_cold and 25.3 at fs_cold at -45 dBm, and 12.4 mV at tt at -48 dBm. The data decision falls 23.6 to 23.7 us after a pulse starts at tt, 30.5 to 30.8 us at ss_cold (4.2 us inside the window's 35 us end) and 18.57 to 18.65 us at ff_hot (1.57 us inside its 17 us start), and the burst measurement's shortest hold is 4.60 us, at sf_cold. The planted faults are caught: tests/faults/replica_skew_reversed.patch by offset_minimum, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (10 seeds, -20 dBm, crossings) are recorded under doc/runs/ and described in doc/runs.rst.
+Further figures at tt from the same runs: tail Vsd 128 mV (108 to 155 mV over the corners), detector output 0.868 mV/nW against 0.822 at the amplifier's gates. In the burst runs the detector's peak differential output in the first pulse is 24.0 mV at tt, 18.5 at ss_cold, 20.3 at ff_hot, 35.1 at sf_cold and 25.3 at fs_cold at -45 dBm, and 12.4 mV at tt at -48 dBm. The data decision falls 23.6 to 23.7 us after a pulse starts at tt, 30.5 to 30.8 us at ss_cold (4.2 us inside the window's 35 us end) and 18.57 to 18.65 us at ff_hot (1.57 us inside its 17 us start), and the burst measurement's shortest hold is 4.60 us, at sf_cold. The planted faults are caught: tests/faults/replica_skew_reversed.patch by offset_minimum, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (10 seeds, -20 dBm, crossings) are recorded under doc/runs/ and described in doc/runs.rst. Of those on commit a3936cc (extracted core), the -20 dBm burst decodes four symbols with no stray clock edge at tt and at sf_cold, start-up over ten seeds misses the 10 ms row in one sample (12.00 ms), and the -48 dBm burst over ten seeds is incomplete: the three runs that finished decode four symbols, and the rest hit the time-out or were stopped (signoff/pending).
 
 ## Tools
 
@@ -85,7 +85,7 @@ The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy
 | xschem/ | one schematic a block, with the reason for each size beside the device, and the block symbols |
 | benches/ | ngspice decks of the specification's benches, the off-chip match, and the burst measurement script |
 | layout/ | the Magic script that draws the analog core, and its plot script |
-| runs/ | configurations used only by runs outside CI: the crossing corners (`make crossings`), the currents bench (`make currents`) and the -20 dBm burst with doubled time-outs (`make strong`) |
+| runs/ | configurations used only by runs outside CI: the crossing corners (`make crossings`), the currents bench (`make currents`) and the long burst records with doubled time-outs (`make seeds_burst`, `make strong`) |
 | signoff/ | the configurations, the locked limits copied unchanged, and the pending list |
 | doc/ | the architecture, the design review table, the layout, the match tuning, the recorded runs, and one note for each design failure met |
 | tests/ | unit tests of the measurement code, their cases, and the planted circuit fault |
