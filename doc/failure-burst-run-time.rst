@@ -48,3 +48,10 @@ Records outside CI
 ------------------
 
 The make targets that record bursts ran into the same limit on commit a3936cc (doc/runs.rst): with eight runs at once the -48 dBm burst at tt took 98.4 to 99.3 minutes where it finished, and three mismatch samples were stopped by the 100-minute limit; the -20 dBm burst took 115.5 and 117.5 minutes and finished only because its configuration doubled the time-outs. The limit in signoff/lahra.toml is CI's and stays. `make seeds_burst` and `make strong` now run through runs/lahra_long.toml, which includes signoff/lahra.toml and sets patience = 2, so a record is stopped at 200 minutes a run instead.
+
+CI run of commit daecfbb
+------------------------
+
+`.ci/run` in a fresh clone of commit daecfbb on this machine, with an empty HOME, failed. The burst runs took longer than in the CI run of commit 98a2d47 (82 to 91 minutes): ss_cold finished in 91.0 minutes, ff_hot in 98.3, tt at -48 dBm in 98.6 and tt at -45 dBm in 99.5, and sf_cold and fs_cold were stopped unfinished by the 100-minute limit. The spec check took 6006 s and ended in SIGNOFF FAIL for signoff/lahra.toml, whose only failures outside signoff/pending were burst and burst_clean at those two corners; `make test` stopped there, so the three analog configurations were not run, and `.ci/run` exited 2 after about 101 minutes. Every figure that was measured equals that of the CI run of commit 98a2d47 (the four finished burst runs decode four symbols with no stray edge; ocvs, noise, offset, startup, servo and idle are unchanged), so the circuit did not move. Only the machine's speed did: the same deck ran about 10 % slower than before, and the burst had about 9 minutes of margin.
+
+The burst rows stay open until the deck is cut well inside the limit. The limit itself stays, as it keeps CI inside its 120 minutes. The carrier is off for 105 of the burst's 235 us (the 20 us lead-in, the gaps and the tail), where the fixed 0.12 ns step is not needed.

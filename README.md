@@ -30,7 +30,7 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The burst rows and the 30-seed offset come from the CI run of commit 70073c6. The other rows come from the benches of the CI run of commit 98a2d47, after the feedback bias's vr wiring was shortened (doc/failure-startup-overshoot.rst); that run, in a fresh clone with an empty HOME, decoded four symbols with no stray edge in all six burst runs, exited 0 after 5546 s, and ended with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The burst rows and the 30-seed offset come from the CI run of commit 70073c6. The other rows come from the benches of the CI run of commit 98a2d47, after the feedback bias's vr wiring was shortened (doc/failure-startup-overshoot.rst); that run, in a fresh clone with an empty HOME, decoded four symbols with no stray edge in all six burst runs, exited 0 after 5546 s, and ended with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The later CI run of commit daecfbb, which changed only records, documents and the make targets of the runs outside CI, failed on the same machine kind: its burst runs at sf_cold and fs_cold were stopped unfinished by the bench's 100-minute limit, while every figure it measured equals the one below (doc/failure-burst-run-time.rst). Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
@@ -92,14 +92,14 @@ The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy
 
 ## Run times
 
-Wall time of one run in the CI run of commit 70073c6 in a fresh clone, in which up to eight single-threaded ngspice runs share the machine's eight cores, so a run's wall time is close to its CPU time:
+Wall time of one run in the CI run of commit daecfbb in a fresh clone, in which up to eight single-threaded ngspice runs share the machine's eight cores, so a run's wall time is close to its CPU time:
 
 | bench | time of one run |
 |---|---|
-| burst (235 us at 0.12 ns steps, KLU) on the extracted core | 75 to 84 minutes at every corner, against its 100-minute limit (doc/failure-burst-run-time.rst) |
-| ocvs (12 us at 0.1 ns steps) | 624 to 721 s |
-| startup (20 ms) | 7 to 8 s |
+| burst (235 us at 0.12 ns steps, KLU) on the extracted core | 91.0 minutes at ss_cold, 98.3 at ff_hot, 98.6 at tt at -48 dBm and 99.5 at tt at -45 dBm; sf_cold and fs_cold were stopped unfinished by the bench's 100-minute limit (doc/failure-burst-run-time.rst) |
+| ocvs (12 us at 0.1 ns steps) | 711 to 792 s |
+| startup (20 ms) | 8 to 10 s |
 | noise, idle, servo, offset (one seed) | a few seconds each |
-| each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | under a minute |
+| each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | under a minute in the CI run of commit 98a2d47; not reached in this one |
 
-`.ci/run` prints its own wall time as its last line. Its run in a fresh clone with an empty HOME on commit 70073c6 took 5128 s (85 minutes), bounded by the burst runs, exited 0, and ended with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The specification aims at 30 minutes, which the burst bench alone exceeds; the 120-minute limit holds with 35 minutes to spare.
+`.ci/run` prints its own wall time as its last line when `make test` passes. The run of commit daecfbb stopped after about 101 minutes with SIGNOFF FAIL for signoff/lahra.toml, because of the two burst time-outs, and exited 2. The run of commit 98a2d47 took 5546 s (92 minutes), with burst runs of 82 to 91 minutes, exited 0, and ended with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The specification aims at 30 minutes, which the burst bench alone exceeds, and on this machine the burst no longer fits its own limit.
