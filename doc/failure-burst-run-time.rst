@@ -55,3 +55,5 @@ CI run of commit daecfbb
 `.ci/run` in a fresh clone of commit daecfbb on this machine, with an empty HOME, failed. The burst runs took longer than in the CI run of commit 98a2d47 (82 to 91 minutes): ss_cold finished in 91.0 minutes, ff_hot in 98.3, tt at -48 dBm in 98.6 and tt at -45 dBm in 99.5, and sf_cold and fs_cold were stopped unfinished by the 100-minute limit. The spec check took 6006 s and ended in SIGNOFF FAIL for signoff/lahra.toml, whose only failures outside signoff/pending were burst and burst_clean at those two corners; `make test` stopped there, so the three analog configurations were not run, and `.ci/run` exited 2 after about 101 minutes. Every figure that was measured equals that of the CI run of commit 98a2d47 (the four finished burst runs decode four symbols with no stray edge; ocvs, noise, offset, startup, servo and idle are unchanged), so the circuit did not move. Only the machine's speed did: the same deck ran about 10 % slower than before, and the burst had about 9 minutes of margin.
 
 The burst rows stay open until the deck is cut well inside the limit. The limit itself stays, as it keeps CI inside its 120 minutes. The carrier is off for 105 of the burst's 235 us (the 20 us lead-in, the gaps and the tail), where the fixed 0.12 ns step is not needed.
+
+Where the time goes: a copy of the tt deck at -48 dBm from that CI run, cut to 20 us (carrier off throughout) and to 40 us (the first 20 us of carrier added), run alone on the machine afterwards, took 279 and 814 s of CPU time. So 20 us without the carrier costs about 14 s a microsecond and 20 us with it about 27 s, close to twice as much per step, with more Newton iterations. Over the whole burst that puts about 1500 s in the 105 us without the carrier and about 3500 s in the 130 us with it, some 83 minutes alone on the machine against 91 to 100 minutes with six burst runs at once. A larger step where the carrier is off would save at most about a third of the run; the carrier's part needs fewer or cheaper steps as well.
