@@ -57,3 +57,15 @@ CI run of commit daecfbb
 The burst rows stay open until the deck is cut well inside the limit. The limit itself stays, as it keeps CI inside its 120 minutes. The carrier is off for 105 of the burst's 235 us (the 20 us lead-in, the gaps and the tail), where the fixed 0.12 ns step is not needed.
 
 Where the time goes: a copy of the tt deck at -48 dBm from that CI run, cut to 20 us (carrier off throughout) and to 40 us (the first 20 us of carrier added), run alone on the machine afterwards, took 279 and 814 s of CPU time. So 20 us without the carrier costs about 14 s a microsecond and 20 us with it about 27 s, close to twice as much per step, with more Newton iterations. Over the whole burst that puts about 1500 s in the 105 us without the carrier and about 3500 s in the 130 us with it, some 83 minutes alone on the machine against 91 to 100 minutes with six burst runs at once. A larger step where the carrier is off would save at most about a third of the run; the carrier's part needs fewer or cheaper steps as well.
+
+Three copies of the same deck cut to 40 us (20 us without the carrier, then the first 20 us of a one), run three at once after that CI run, with the detector's peak differential output over the carrier's first 20 us:
+
+============================================  ============  =================
+step                                          CPU time, s   detector peak, mV
+============================================  ============  =================
+fixed 0.12 ns (the bench)                     817           12.38
+fixed 0.15 ns                                 759           12.18
+left to the truncation control (tran 10n 40u) 563           12.01
+============================================  ============  =================
+
+A coarser fixed step gains only 7 %, as the Newton iterations per step dominate. The truncation control gains 31 % over this window, most of it where the carrier is off, and reads the peak 3 % low, at 24.9 us instead of 30.1 us. None of these was run over a whole burst or at another corner, and the bench is unchanged.
