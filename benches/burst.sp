@@ -7,6 +7,7 @@ lahra four-symbol burst
 .param amp = {2*sqrt(2*50*pin_w)}
 .param fc = 433.92e6
 .param edge = 100n
+.param pace = 0.45
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vlogic}
 
@@ -21,6 +22,18 @@ xmatch src rfin 0 lahra_lmatch
 xdut rfin rx_clk rx_data vdd vlogic 0 lahra_rx
 xflop rx_clk rx_data 0 0 vlogic vlogic q sky130_fd_sc_hd__dfxtp_1
 
+* step pacers
+* three isolated capacitors follow a 1 GHz piecewise cubic while the carrier is on. Their
+* truncation error holds the step near 0.1 ns in the pulses and lets it grow to 10 ns in the
+* gaps, which a fixed maximum step cannot do (doc/failure-burst-run-time.rst)
+.func pacewave(p) {p < 0.5 ? p*p*p/6 - p*p/8 + 1/192 : -1/192 - (p-0.5)*(p-0.5)*(p-0.5)/6 + (p-0.5)*(p-0.5)/8}
+bpace0 pace0 0 v = {pace}*v(env)*pacewave(time*1e9 - floor(time*1e9))
+cpace0 pace0 0 1p
+bpace1 pace1 0 v = {pace}*v(env)*pacewave(time*1e9 + 1/6 - floor(time*1e9 + 1/6))
+cpace1 pace1 0 1p
+bpace2 pace2 0 v = {pace}*v(env)*pacewave(time*1e9 + 2/6 - floor(time*1e9 + 2/6))
+cpace2 pace2 0 1p
+
 .csparam vlog = {vlogic}
 
 * klu solves the same matrix as the default solver, about 15 % faster on this deck
@@ -29,9 +42,7 @@ xflop rx_clk rx_data 0 0 vlogic vlogic q sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save env xdut.xdec.cmp xdut.clk_lv xdut.data_lv rx_clk rx_data xdut.op xdut.on xdut.xdet.vg
-* the carrier needs the fixed 0.12 ns step: left to the truncation control, the step shrinks and the
-* run at tt took longer (doc/failure-burst-run-time.rst)
-tran 10n 235u 0 0.12n
+tran 10n 235u
 
 * a failed operating point falls back to a transient op, which can settle with the reference off
 let vg_start = -1
