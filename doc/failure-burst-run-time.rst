@@ -32,17 +32,127 @@ Attempts
 - reltol 1e-3 in place of the project's 1e-4: the detector output read 16.4 mV at 0.12 ns and
   8.4 mV with the truncation control, against 23.6 mV; rejected.
 
-Fix
----
+First fix
+---------
 
-The bench keeps the fixed 0.12 ns step and uses KLU, which on the 8 us probe solved the same
+The bench kept the fixed 0.12 ns step and uses KLU, which on the 8 us probe solved the same
 matrix in 90 s against 106 s with the default solver and gave the same operating point. The burst
-limit stays at 100 minutes. The specification's 30-minute aim for CI is not met while the burst
-runs on the extracted core.
+limit stayed at 100 minutes.
 
 In the CI run of commit 70073c6, on this machine in a fresh clone, the six burst runs with KLU took
 75 to 84 minutes of wall time, all four symbols were decoded at every corner and at -48 dBm at tt,
 and no stray clock edge was counted; the whole CI run took 5128 s.
+
+
+Step control, pacers and instance count
+---------------------------------------
+
+Each probe below is a copy of the burst deck that `signoff sim` writes for the extracted core, with
+the pattern cut down and `rusage all` at the end. Eight probes ran at once on the eight cores, as
+CI runs its benches, so their CPU times include that contention and compare only among themselves.
+The first set covers 2 us without the carrier and then 10 us of carrier at tt and -45 dBm, and
+gives the detector's peak differential output at the end of the 10 us.
+
+==================================================  ======  ========  ========  =======
+step control                                        CPU, s  accepted  rejected  peak, mV
+==================================================  ======  ========  ========  =======
+fixed 0.03 ns                                       992     400,014   3         26.10
+fixed 0.06 ns                                       520     200,020   8         25.57
+fixed 0.07 ns                                       463     171,450   9         25.28
+fixed 0.08 ns                                       401     150,022   8         24.95
+fixed 0.09 ns                                       363     134,736   8         24.62
+fixed 0.10 ns                                       396     126,496   20,207    24.57
+fixed 0.12 ns (the bench before this revision)      390     116,479   29,963    24.08
+fixed 0.12 ns, reltol 2e-4                          254     100,080   5         22.69
+fixed 0.12 ns, reltol 3e-4                          282     100,017   7         22.21
+fixed 0.10 ns, reltol 2e-4                          299     120,018   4         23.59
+fixed 0.12 ns, gear of order 2                      510     159,521   56,294    20.03
+truncation control                                  351     96,924    36,705    23.53
+truncation control, trtol 20                        211     60,962    17,444    19.61
+truncation control, trtol 5                         479     113,035   51,979    23.97
+truncation control, trtol 4                         495     122,683   48,168    24.46
+truncation control, reltol 3e-4                     200     58,508    16,493    18.67
+truncation control, reltol 7e-5                     501     113,037   51,855    24.02
+fixed 0.09 ns, each x20 replica as one instance     326     134,737   9         24.66
+fixed 0.09 ns, every parallel group as one instance 281     134,738   8         24.42
+==================================================  ======  ========  ========  =======
+
+The peak falls with the step roughly as its square (about 200 mV per ns squared), so the
+bench before this revision read about 2 mV low at tt. A looser reltol or trtol, or gear, cuts the
+points but moves the peak by 1.5 to 6 mV, and no setting of reltol or trtol alone gives fewer
+points at the same peak. Every step control needs about 2.7 Newton iterations a point with the
+carrier on. A fixed step below the truncation control's own (0.09 ns and less) removes the
+rejected points, but a fixed maximum step holds in the gaps as well, where the carrier is off.
+
+The last two rows are netlist edits for timing only, with the parallel copies merged by m=. Merging
+the two x20 control-line replicas saves 10 % of the CPU time and merging every parallel group 23 %.
+Neither was drawn. The replicas set the gate bias elements' current as a ratio of finger widths
+in subthreshold, where the kit's width bins move the threshold, so wider fingers would change that
+current (already listed at the cold corners) and R0, whose row has 0.57 kOhm (0.4 %) of margin at
+ff_hot. The other groups are the detector's diode fingers and the amplifier's matched pairs, which
+are the circuit itself.
+
+ngspice has no maximum step that varies in time. The bench therefore leaves the step to the
+truncation control and adds pacers: isolated capacitors whose voltage follows a waveform times the
+envelope, so their truncation error limits the step only while the carrier is on. The second set
+covers 2 us without the carrier, 10 us of carrier and 10 us without it (22 us at tt, -45 dBm).
+
+===========================================================  ======  ========  ========  =======
+pacer                                                        CPU, s  accepted  rejected  peak, mV
+===========================================================  ======  ========  ========  =======
+one sine at the carrier, 1 pF, 1 V                           380     104,231   35,877    23.61
+two sines in quadrature at the carrier                       417     109,830   38,989    24.16
+two sines in quadrature at 1.5 times the carrier             576     150,650   52,738    25.19
+one 1 GHz cubic, 1 pF, 1 V                                   449     129,661   28,778    24.95
+one 2 GHz cubic, 1 pF, 0.063 V                               438     110,254   50,281    24.33
+three 1 GHz cubics a sixth of a period apart, 0.35 V         384     103,835   27,766    24.10
+three 1 GHz cubics a sixth of a period apart, 0.5 V          432     108,713   24,560    24.36
+===========================================================  ======  ========  ========  =======
+
+The cubic's third derivative has a constant size and changes sign twice a period, so its error
+estimate is nearly even over the period, and its amplitude sets the step (about 0.08 ns at 1 V and
+1 pF). The pacers did not remove the rejected points (18 to 31 %), so they save only the gaps: the
+carrier still costs about as much a microsecond as at the fixed 0.12 ns step.
+
+Reference comparison
+--------------------
+
+The reference is the same deck at a fixed 0.03 ns step. Its window starts at 0 with the carrier
+from 1 us: a 26 us pulse and 7 us after it at tt (34 us), and a 33 us pulse and 8 us after it at
+ss_cold (42 us), so that each window holds the detector peak (over the pulse's first 20 us), the
+comparator's pulse width and the data decision after the comparator rises. The windows are
+longer than 30 us because the decision falls 30.4 us after the pulse starts at ss_cold.
+
+=========================================  ======  =======  ============  ===========
+tt, -45 dBm, 34 us                         CPU, s  peak mV  width, us     decision, us
+=========================================  ======  =======  ============  ===========
+fixed 0.03 ns (reference)                  3077    26.24    30.078        23.7154
+fixed 0.12 ns (the bench before)           1060    24.07    30.043        23.7200
+truncation control                         960     23.50    29.941        23.7209
+pacers at 0.35 V                           1051    24.23    30.010        23.7195
+pacers at 0.45 V (the bench now)           1005    24.47    29.927        23.7195
+pacers at 0.45 V, maximum step 1 ns        910     24.40    29.751        23.7201
+pacers at 0.45 V, maximum step 3 ns        934     24.45    30.002        23.7194
+=========================================  ======  =======  ============  ===========
+
+=========================================  ======  =======  ============  ===========
+ss_cold, -45 dBm, 42 us                    CPU, s  peak mV  width, us     decision, us
+=========================================  ======  =======  ============  ===========
+fixed 0.03 ns (reference)                  3910    21.10    36.947        30.3898
+fixed 0.12 ns (the bench before)           1224    18.44    36.677        30.4357
+truncation control                         1217    17.95    36.621        30.4485
+pacers at 0.35 V                           1164    18.77    36.712        30.4313
+pacers at 0.45 V (the bench now)           1251    19.10    36.744        30.4255
+=========================================  ======  =======  ============  ===========
+
+With the pacers at 0.45 V the peak is 1.77 mV from the reference at tt and 2.00 mV at ss_cold,
+against 2.18 and 2.66 mV for the bench before, and the decision 4.1 and 35.7 ns from it, against
+4.6 and 45.9 ns. The comparator's width is 0.203 us short at ss_cold, against 0.270 us, but
+0.150 us short at tt, against 0.035 us, so at tt this figure is further from the reference than
+before. The width does not follow the step in order (1 ns, 3 ns and 10 ns maximum steps give
+0.327, 0.076 and 0.150 us short) because the comparator falls slowly after the pulse ends and a
+small difference in vout moves its crossing. The plain truncation control is further from the
+reference than the bench before in every figure at both corners.
 
 Records outside CI
 ------------------
@@ -69,3 +179,32 @@ left to the truncation control (tran 10n 40u) 563           12.01
 ============================================  ============  =================
 
 A coarser fixed step gains only 7 %, as the Newton iterations per step dominate. The truncation control gains 31 % over this window, most of it where the carrier is off, and reads the peak 3 % low, at 24.9 us instead of 30.1 us. None of these was run over a whole burst or at another corner, and the bench is unchanged.
+
+Present bench
+-------------
+
+The bench now leaves the step to the truncation control (`tran 10n 235u`, so at most 10 ns) and
+holds it near 0.095 ns while the carrier is on with three 1 GHz cubic pacers at 0.45 V on 1 pF.
+The pattern (1101, 235 us) and every measurement are unchanged.
+
+In the CI run of commit b7c746d (fresh clone on this machine, empty HOME) the six burst runs took
+74.5 to 79.5 minutes of wall time with eight runs at once (ff_hot 74.5, fs_cold 74.7, tt at -45 dBm
+75.2, tt at -48 dBm 75.3, ss_cold 75.5, sf_cold 79.5), against 91 to more than 100 in the CI run of
+commit daecfbb. Every burst row is met, and the whole CI run took 4885 s. The target of at most
+50 CPU-minutes a burst run is missed by 25 to 30 minutes, and CI stays over 60 minutes.
+
+The gain is the gaps only. With the carrier on, every step control measured here costs about the
+same per microsecond at the same detector peak, and the 130 us of carrier in 1101 cost about
+70 minutes a run on eight shared cores. What would cut more, and was not done:
+
+- A pattern with less carrier. 0110 keeps a one after a one and a zero after a one with 100 us of
+  carrier, about 23 % less, but the locked burst rows name the pattern 1101, so the bench keeps it.
+- Fewer device instances. Merging every parallel group saved 23 % in the netlist probe, but most of
+  those groups are the detector's diode fingers and the amplifier's pairs, which set the circuit's
+  rows. The x20 replicas alone would save about 10 % and would change a subthreshold current ratio.
+
+The printed shifter figures lose resolution in the gaps, where the step may reach 10 ns. At ff_hot
+in that CI run the measurement script found no rx_data crossing after the falling data_lv
+crossing at 72.1 us and printed no shifter delay, and shifter_edge_max_ns reads 0.63 ns at fs_cold
+and 0.13 ns at tt at -48 dBm, against 0.087 ns at tt at -48 dBm in the runs with the fixed step.
+These figures are printed, not judged by a row.

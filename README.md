@@ -30,7 +30,7 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on the detector, amplifier and feedback bias as extracted from their layouts by Magic (capacitance only), with the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The burst rows and the 30-seed offset come from the CI run of commit 70073c6. The other rows come from the benches of the CI run of commit 98a2d47, after the feedback bias's vr wiring was shortened (doc/failure-startup-overshoot.rst); that run, in a fresh clone with an empty HOME, decoded four symbols with no stray edge in all six burst runs, exited 0 after 5546 s, and ended with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The later CI run of commit daecfbb, which changed only records, documents and the make targets of the runs outside CI, failed on the same machine kind: its burst runs at sf_cold and fs_cold were stopped unfinished by the bench's 100-minute limit, while every figure it measured equals the one below (doc/failure-burst-run-time.rst). Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+Every figure below comes from the CI run of commit b7c746d (`.ci/run` in a fresh clone on this machine, with an empty HOME), which exited 0 after 4885 s with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
@@ -39,8 +39,8 @@ The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on 
 | burst_clean, stray clock edges at -45 dBm | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | ocvs, mV/nW at -60 dBm | >= 0.7 | 0.821 | 0.646 | 0.645 | 1.221 | 0.878 | pending after three attempts (doc/failure-ocvs-detuning.rst) |
 | noise, uV rms | <= 200 | 143.4 | 154.6 | 138.9 | 162.6 | 137.7 | met, 37 uV margin |
-| offset, mean + 3 sigma over 30 seeds, mV | within 8 | 7.08 | | | | | met, 0.92 mV margin |
-| offset_minimum (project), mV | >= 1.1 | 2.50 | | | | | met |
+| offset, mean + 3 sigma over 30 seeds, mV | within 8 | 7.38 | | | | | met, 0.62 mV margin |
+| offset_minimum (project), mV | >= 1.1 | 2.62 | | | | | met |
 | offset_corners (project), no mismatch, mV | 1.1 to 8 | 3.69 | 5.40 | 3.10 | 4.67 | 6.36 | met |
 | startup, ms | <= 10 | 8.22 | 5.79 | 6.76 | 5.00 | 7.09 | met, 1.78 ms (18 %) margin at tt (doc/failure-startup-overshoot.rst) |
 | servo_stability, degrees | >= 45 | 80.2 | 88.4 | 90.3 | 83.8 | 90.5 | met |
@@ -50,15 +50,25 @@ The figures below come from `signoff run` in CI (`.ci/run` in a fresh clone) on 
 | sensitivity, model_agreement | | | | | | | pending, no model yet |
 | logic_bench, flow_setup, flow_hold, flow_violations | | | | | | | pending, no correlator yet |
 
-Each drawn block also has its own configuration of kind analog, with zero DRC errors in Magic and in the kit's KLayout deck, an LVS match, and one short row on the block alone (extracted, CI run of commit 70073c6, with the same figures as the CI run of commit 89e31b9):
+Each drawn block also has its own configuration of kind analog, with zero DRC errors in Magic and in the kit's KLayout deck, an LVS match, and one short row on the block alone (extracted, same CI run):
 
 | configuration | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | verdict |
 |---|---|---|---|---|---|---|---|---|
 | lahra_detector | r0_chain, kOhm | 150 to 300 | 200.5 | 294.2 | 150.6 | 268.9 | 209.9 | PASS, 0.57 kOhm (0.4 %) margin at ff_hot |
-| lahra_fbbias | start_window, ms | 1 to 4 | 2.38 | 3.77 | 1.40 | 3.07 | 2.18 | PASS |
+| lahra_fbbias | start_window, ms | 1 to 4 | 2.39 | 3.85 | 1.40 | 3.16 | 2.18 | PASS |
 | lahra_bbamp | amp_noise, uV rms | <= 150 | 107.1 | 116.5 | 104.4 | 122.2 | 107.9 | PASS |
 
-Further figures at tt from the same runs: tail Vsd 128 mV (108 to 155 mV over the corners), detector output 0.868 mV/nW against 0.822 at the amplifier's gates. In the burst runs the detector's peak differential output in the first pulse is 24.0 mV at tt, 18.5 at ss_cold, 20.3 at ff_hot, 35.1 at sf_cold and 25.3 at fs_cold at -45 dBm, and 12.4 mV at tt at -48 dBm. The data decision falls 23.6 to 23.7 us after a pulse starts at tt, 30.5 to 30.8 us at ss_cold (4.2 us inside the window's 35 us end) and 18.57 to 18.65 us at ff_hot (1.57 us inside its 17 us start), and the burst measurement's shortest hold is 4.60 us, at sf_cold. The planted faults are caught: tests/faults/replica_skew_reversed.patch by offset_minimum, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (10 seeds, -20 dBm, crossings) are recorded under doc/runs/ and described in doc/runs.rst. Of those on commit a3936cc (extracted core), the -20 dBm burst decodes four symbols with no stray clock edge at tt and at sf_cold, start-up over ten seeds misses the 10 ms row in one sample (12.00 ms), and the -48 dBm burst over ten seeds is incomplete: the three runs that finished decode four symbols, and the rest hit the time-out or were stopped (signoff/pending).
+The burst runs of the same CI run give these further figures at -45 dBm (and at tt at -48 dBm):
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_cold | tt, -48 dBm |
+|---|---|---|---|---|---|---|
+| detector peak in the first pulse, mV | 24.4 | 19.1 | 20.2 | 35.1 | 25.4 | 12.6 |
+| data decision after a pulse starts, us | 23.60 to 23.73 | 30.43 to 30.75 | 18.56 to 18.64 | 25.71 to 26.31 | 23.11 to 23.22 | 23.63 to 23.78 |
+| shortest comparator pulse of a one, us | 43.6 | 43.7 | 40.9 | 45.2 | 41.9 | 42.4 |
+| longest comparator pulse of a zero, us | 13.7 | 13.8 | 11.1 | 15.9 | 12.0 | 12.4 |
+| shortest hold at the flop, us | 6.23 | 7.35 | 7.40 | 4.41 | 8.18 | 7.29 |
+
+The decision window is 17 to 35 us, so ss_cold decides 4.25 us inside its end and ff_hot 1.56 us inside its start. The burst's peaks read about 2 mV under those of a 0.03 ns step at tt and ss_cold (doc/failure-burst-run-time.rst). At ff_hot the measurement script found no rx_data crossing after one falling data_lv crossing, at 72.1 us, and so printed no shifter delay there; at the bench's step in the gaps (up to 10 ns) a 20 ns shifter delay is not resolved reliably. The planted faults are caught: tests/faults/replica_skew_reversed.patch by offset_minimum, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (seeds, -20 dBm, crossings, currents) are recorded under doc/runs/ and described in doc/runs.rst.
 
 ## Tools
 
@@ -92,14 +102,14 @@ The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy
 
 ## Run times
 
-Wall time of one run in the CI run of commit daecfbb in a fresh clone, in which up to eight single-threaded ngspice runs share the machine's eight cores, so a run's wall time is close to its CPU time:
+Wall time of one run in the CI run of commit b7c746d, in which up to eight single-threaded ngspice runs share the machine's eight cores, so a run's wall time is close to its CPU time:
 
 | bench | time of one run |
 |---|---|
-| burst (235 us at 0.12 ns steps, KLU) on the extracted core | 91.0 minutes at ss_cold, 98.3 at ff_hot, 98.6 at tt at -48 dBm and 99.5 at tt at -45 dBm; sf_cold and fs_cold were stopped unfinished by the bench's 100-minute limit (doc/failure-burst-run-time.rst) |
-| ocvs (12 us at 0.1 ns steps) | 711 to 792 s |
-| startup (20 ms) | 8 to 10 s |
-| noise, idle, servo, offset (one seed) | a few seconds each |
-| each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | under a minute in the CI run of commit 98a2d47; not reached in this one |
+| burst (235 us, truncation control with step pacers, KLU) on the extracted core | 74.5 minutes at ff_hot, 74.7 at fs_cold, 75.2 at tt at -45 dBm, 75.3 at tt at -48 dBm, 75.5 at ss_cold and 79.5 at sf_cold |
+| ocvs (12 us at 0.1 ns steps) | 687 to 761 s |
+| startup (20 ms) | 5 to 9 s |
+| noise, idle, servo, offset (one seed) | 1 to 4 s each |
+| each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | 19 to 42 s, the sum of its checks' times |
 
-`.ci/run` prints its own wall time as its last line when `make test` passes. The run of commit daecfbb stopped after about 101 minutes with SIGNOFF FAIL for signoff/lahra.toml, because of the two burst time-outs, and exited 2. The run of commit 98a2d47 took 5546 s (92 minutes), with burst runs of 82 to 91 minutes, exited 0, and ended with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The specification aims at 30 minutes, which the burst bench alone exceeds, and on this machine the burst no longer fits its own limit.
+`make` runs one burst, at tt and -48 dBm, which took 75.3 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. `.ci/run` prints its own wall time as its last line when `make test` passes: 4885 s (81 minutes) in that run. The specification aims at 30 minutes, and the six burst runs alone take 75 to 80 minutes on eight cores; on a machine with fewer cores CI would exceed its 120 minutes (doc/failure-burst-run-time.rst).
