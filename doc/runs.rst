@@ -22,10 +22,10 @@ The currents bench (benches/currents.sp, configured in runs/lahra_currents.toml)
 
 Start-up over the ten mismatch seeds settles in 6.40, 12.00, 4.01, 4.69, 8.29, 7.11, 5.03, 5.56, 5.35 and 9.65 ms (samples 1 to 10), against 8.22 ms without mismatch, so sample 2 misses the startup row's 10 ms and sample 10 meets it by 0.35 ms. A copy of sample 2's deck, run with the waveforms written, shows why: the strong side stops near 3 ms with vout 7 mV below the level it settles to, and vout climbs back on the weak side alone at 0.45 mV/ms, which is still 0.3 mV/ms at 20 ms. This is the overshoot of doc/failure-startup-overshoot.rst, made larger by the replica's mismatch.
 
-The -48 dBm seeds and the -20 dBm burst were run on commit a3936cc, whose circuit and layout are those of the CI run of commit 98a2d47. The -20 dBm burst went through runs/lahra_strong.toml, the name that runs/lahra_long.toml had then, which doubles every time-out outside CI; the -48 dBm seeds went through signoff/lahra.toml with the burst bench's 100-minute limit. Since then both targets use runs/lahra_long.toml.
+The -20 dBm burst was run on commit b7c746d, with the present burst bench (truncation control with step pacers in the pulses, doc/failure-burst-run-time.rst), through runs/lahra_long.toml, which doubles every time-out outside CI. It decodes all four symbols with no stray clock edge at tt and at sf_cold. The detector's peak differential output is 1236 mV at tt and 1341 mV at sf_cold, the data decision falls 23.31 to 23.91 us after a pulse starts at tt and 25.50 to 26.36 us at sf_cold, the widest zero pulse is 10.83 and 10.36 us, and the shortest hold is 8.87 and 10.29 us. The two runs took 109 and 110 minutes of wall time. They ran at low priority beside a CI run, which held all eight cores for their first part, so these times are not CPU times.
 
-The -20 dBm burst decodes all four symbols with no stray clock edge at tt and at sf_cold. The detector's peak differential output is 1237 mV at tt and 1356 mV at sf_cold, the data decision falls 23.31 to 23.90 us after a pulse starts at tt and 25.50 to 26.38 us at sf_cold, the widest zero pulse is 10.81 and 10.83 us, and the shortest hold is 8.88 and 9.84 us. The runs took 117.5 and 115.5 minutes of wall time with seven or eight runs at once on eight cores, past the 100 minutes that the record of the layout before the vr rerouting had stopped them at.
+The -48 dBm seeds were run on commit a3936cc, whose circuit and layout are those of the CI run of commit 98a2d47, with the burst bench's fixed 0.12 ns step of that time, through signoff/lahra.toml and its 100-minute limit. They have not been run on the present bench.
 
-The -48 dBm seeds record is incomplete. The run without mismatch and mismatch samples 1 and 5 decode all four symbols with no stray clock edge: decisions 23.63 to 23.78, 23.97 to 24.06 and 23.97 to 24.06 us after a pulse starts, shortest holds 7.34, 9.45 and 10.15 us, and detector peaks 12.38, 10.65 and 9.64 mV (post logs in the run folders, not committed as they are run output). These three runs took 98.4 to 99.3 minutes of wall time with eight runs at once. Samples 2, 3 and 4 were stopped unfinished by the 100-minute limit at the same time. Samples 6 to 10 ran on with five to seven runs at once and were stopped after 33 minutes to leave the cores to a CI run. `signoff sim` therefore reports 8 of 10 mismatch runs failed, naming the first cause (the time-out), prints no mismatch statistics, and the record's exit status is 1. No sample has shown a circuit failure; the record needs a full run with runs/lahra_long.toml, about two waves of 100 to 120 minutes on eight cores.
+The -48 dBm seeds record is incomplete. The run without mismatch and mismatch samples 1 and 5 decode all four symbols with no stray clock edge: decisions 23.63 to 23.78, 23.97 to 24.06 and 23.97 to 24.06 us after a pulse starts, shortest holds 7.34, 9.45 and 10.15 us, and detector peaks 12.38, 10.65 and 9.64 mV (post logs in the run folders, not committed as they are run output). These three runs took 98.4 to 99.3 minutes of wall time with eight runs at once. Samples 2, 3 and 4 were stopped unfinished by the 100-minute limit at the same time. Samples 6 to 10 ran on with five to seven runs at once and were stopped after 33 minutes to leave the cores to a CI run. `signoff sim` therefore reports 8 of 10 mismatch runs failed, naming the first cause (the time-out), prints no mismatch statistics, and the record's exit status is 1. No sample has shown a circuit failure; the record needs a full run with runs/lahra_long.toml on the present bench, about two waves of 75 to 80 minutes on eight cores.
 
 On the layout before the vr rerouting (commit 1bca92f) samples 1 to 9 of the same record had each decoded four symbols with no stray edge, decisions 23.39 to 24.11 us, shortest hold 6.41 us, in 88 to 92 minutes each.
