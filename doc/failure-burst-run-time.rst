@@ -157,7 +157,7 @@ reference than the bench before in every figure at both corners.
 Records outside CI
 ------------------
 
-The make targets that record bursts ran into the same limit on commit a3936cc (doc/runs.rst): with eight runs at once the -48 dBm burst at tt took 98.4 to 99.3 minutes where it finished, and three mismatch samples were stopped by the 100-minute limit; the -20 dBm burst took 115.5 and 117.5 minutes and finished only because its configuration doubled the time-outs. The limit in signoff/lahra.toml is CI's and stays. `make seeds_burst` and `make strong` now run through runs/lahra_long.toml, which includes signoff/lahra.toml and sets patience = 2, so a record is stopped at 200 minutes a run instead.
+The make targets that record bursts ran into the same limit on commit a3936cc (doc/runs.rst): with eight runs at once the -48 dBm burst at tt took 98.4 to 99.3 minutes where it finished, and three mismatch samples were stopped by the 100-minute limit; the -20 dBm burst took 115.5 and 117.5 minutes and finished only because its configuration doubled the time-outs. The limit in signoff/lahra.toml is CI's and stays. `make seeds_burst` and `make strong` now run through runs/lahra_long.toml, which includes signoff/lahra.toml and sets patience = 2, so a record is stopped at 200 minutes a run instead. On the present bench `make seeds_burst RECORD_JOBS=11` on commit b90e643 ran the run without mismatch and the ten samples at once on the eight cores and finished all eleven in 112 to 117 minutes of wall time, with four symbols and no stray clock edge in every run (doc/runs.rst).
 
 CI run of commit daecfbb
 ------------------------

@@ -55,4 +55,4 @@ These runs used `signoff sim` with the project's decks on a separate checkout of
 Over mismatch
 -------------
 
-The same overshoot still shows over mismatch. `make seeds_startup` on commit a3936cc (extracted core, ten seeds at tt, doc/runs/seeds-startup.txt) settles in 4.01 to 12.00 ms. Sample 2 misses the row at 12.00 ms: a copy of its deck run with the waveforms written shows the strong side stopping near 3 ms with vout 7 mV below the level it settles to, and the weak side alone bringing it back at 0.45 mV/ms. Sample 10 settles in 9.65 ms. The startup row is judged without mismatch and stays met; the seed record stays a listed miss in signoff/pending (burst_seeds), with no fix attempted yet. A fix would cut the strong side's overshoot further (less lag on vr, or a strong side that stops before vout reaches the trip), and must keep idle at ff_hot inside its 1.6 nW margin.
+The same overshoot still shows over mismatch. `make seeds_startup` on commit a3936cc (extracted core, ten seeds at tt, doc/runs/seeds-startup.txt) settles in 4.01 to 12.00 ms. Sample 2 misses the row at 12.00 ms: a copy of its deck run with the waveforms written shows the strong side stopping near 3 ms with vout 7 mV below the level it settles to, and the weak side alone bringing it back at 0.45 mV/ms. Sample 10 settles in 9.65 ms. The startup row is judged without mismatch and stays met; the seed record stays a listed miss in signoff/pending (startup_seeds), with no fix attempted yet. A fix would cut the strong side's overshoot further (less lag on vr, or a strong side that stops before vout reaches the trip), and must keep idle at ff_hot inside its 1.6 nW margin.

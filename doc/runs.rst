@@ -24,8 +24,21 @@ Start-up over the ten mismatch seeds settles in 6.40, 12.00, 4.01, 4.69, 8.29, 7
 
 The -20 dBm burst was run on commit b7c746d, with the present burst bench (truncation control with step pacers in the pulses, doc/failure-burst-run-time.rst), through runs/lahra_long.toml, which doubles every time-out outside CI. It decodes all four symbols with no stray clock edge at tt and at sf_cold. The detector's peak differential output is 1236 mV at tt and 1341 mV at sf_cold, the data decision falls 23.31 to 23.91 us after a pulse starts at tt and 25.50 to 26.36 us at sf_cold, the widest zero pulse is 10.83 and 10.36 us, and the shortest hold is 8.87 and 10.29 us. The two runs took 109 and 110 minutes of wall time. They ran at low priority beside a CI run, which held all eight cores for their first part, so these times are not CPU times.
 
-The -48 dBm seeds were run on commit a3936cc, whose circuit and layout are those of the CI run of commit 98a2d47, with the burst bench's fixed 0.12 ns step of that time, through signoff/lahra.toml and its 100-minute limit. They have not been run on the present bench.
+The -48 dBm seeds were run on commit b90e643, whose circuit, layout and burst bench are those of the CI run of commit b7c746d (truncation control with step pacers in the pulses), through runs/lahra_long.toml, with `make seeds_burst RECORD_JOBS=11` so that the run without mismatch and the ten samples ran at once on the eight cores. Every one of the eleven runs decodes all four symbols with no stray clock edge, and `signoff sim` exits 0. Over the ten samples, with the run without mismatch in its own column, from doc/runs/seeds-burst.txt:
 
-The -48 dBm seeds record is incomplete. The run without mismatch and mismatch samples 1 and 5 decode all four symbols with no stray clock edge: decisions 23.63 to 23.78, 23.97 to 24.06 and 23.97 to 24.06 us after a pulse starts, shortest holds 7.34, 9.45 and 10.15 us, and detector peaks 12.38, 10.65 and 9.64 mV (post logs in the run folders, not committed as they are run output). These three runs took 98.4 to 99.3 minutes of wall time with eight runs at once. Samples 2, 3 and 4 were stopped unfinished by the 100-minute limit at the same time. Samples 6 to 10 ran on with five to seven runs at once and were stopped after 33 minutes to leave the cores to a CI run. `signoff sim` therefore reports 8 of 10 mismatch runs failed, naming the first cause (the time-out), prints no mismatch statistics, and the record's exit status is 1. No sample has shown a circuit failure; the record needs a full run with runs/lahra_long.toml on the present bench, about two waves of 75 to 80 minutes on eight cores.
+==========================================  ================  =====  ==============
+figure                                      range             sigma  no mismatch
+==========================================  ================  =====  ==============
+detector peak differential output, mV       7.67 to 14.67     2.02   12.56
+earliest data decision after a pulse, us    23.26 to 23.97    0.23   23.63
+latest data decision after a pulse, us      23.49 to 24.07    0.18   23.78
+narrowest one at the comparator, us         39.61 to 42.97    1.09   42.39
+widest zero at the comparator, us           9.59 to 13.06     1.11   12.43
+shortest setup, us                          9.62 to 13.26     1.16   12.51
+shortest hold, us                           6.68 to 10.18     1.12   7.29
+detector bias line vg at time 0, mV         276.3 to 288.6    4.2    282.7
+==========================================  ================  =====  ==============
+
+All decisions fall inside the 17 to 35 us window, the earliest 6.3 us inside its start and the latest 10.9 us inside its end. The lowest detector peak, 7.67 mV in sample 9, still decodes four symbols; the shortest hold, 6.68 us, is in sample 2. The shifter figures, which no row judges, read 0.085 to 0.253 ns for the widest shifter edge and 21.2 to 24.4 ns for the longest shifter delay. Samples 1 and 5, the two that also finished in the earlier record on commit a3936cc with the fixed 0.12 ns step, read 10.68 and 9.74 mV, decisions 23.96 to 24.07 and 23.97 to 24.05 us, and holds 9.52 and 10.18 us, against 10.65 and 9.64 mV, 23.97 to 24.06 us for both, and 9.45 and 10.15 us there. The eleven runs took 112 to 117 minutes of wall time with eleven at once on eight cores; ps read 78 to 82 minutes of CPU time a run some 0.5 to 6 minutes before each finished, and ngspice does not log its own CPU time in this bench.
 
 On the layout before the vr rerouting (commit 1bca92f) samples 1 to 9 of the same record had each decoded four symbols with no stray edge, decisions 23.39 to 24.11 us, shortest hold 6.41 us, in 88 to 92 minutes each.
