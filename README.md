@@ -114,4 +114,4 @@ Wall time of one run in the CI run of commit b7c746d, in which up to eight singl
 
 `make` runs one burst, at tt and -48 dBm, which took 75.3 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. `.ci/run` prints its own wall time as its last line when `make test` passes: 4885 s (81 minutes) in that run. The specification aims at 30 minutes, and the six burst runs alone take 75 to 80 minutes on eight cores; on a machine with fewer cores CI would exceed its 120 minutes (doc/failure-burst-run-time.rst).
 
-Outside CI, `make seeds_burst RECORD_JOBS=11` runs the -48 dBm burst without mismatch and over ten seeds, eleven runs at once; on commit b90e643 they took 112 to 117 minutes of wall time on the eight cores (doc/runs.rst). With the default RECORD_JOBS of 4 the record takes three waves of about 75 minutes.
+Outside CI, `make seeds_burst RECORD_JOBS=11` runs the -48 dBm burst without mismatch and over ten seeds, eleven runs at once; on commit b90e643 they took 112 to 117 minutes of wall time on the eight cores (doc/runs.rst). With the default RECORD_JOBS of 4 it runs in three waves (not timed).
