@@ -208,3 +208,11 @@ in that CI run the measurement script found no rx_data crossing after the fallin
 crossing at 72.1 us and printed no shifter delay, and shifter_edge_max_ns reads 0.63 ns at fs_cold
 and 0.13 ns at tt at -48 dBm, against 0.087 ns at tt at -48 dBm in the runs with the fixed step.
 These figures are printed, not judged by a row.
+
+In the CI run of commit e032140, whose circuit, layout and benches are those of commit b7c746d,
+the six burst runs took 72.5 to 75.0 minutes of wall time (ff_hot 72.5, fs_cold 73.5, ss_cold
+74.2, tt at -48 dBm 74.4, sf_cold 75.0, tt at -45 dBm 75.0), every figure of the spec table equals
+that of the CI run of commit b7c746d, and the whole run took 4626 s. The 50-minute target stays
+missed, by 22.5 to 25 minutes, after the attempts above (truncation control alone, KLU, step
+pacers with the truncation control, and the probes of trtol, gear, reltol and pacer shapes), and
+is listed as ci_time in signoff/pending.

@@ -30,7 +30,7 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-Every figure below comes from the CI run of commit b7c746d (`.ci/run` in a fresh clone on this machine, with an empty HOME), which exited 0 after 4885 s with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+Every figure below comes from the CI run of commit e032140 (`.ci/run` in a fresh clone on this machine, with an empty HOME), which exited 0 after 4626 s with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
@@ -102,16 +102,16 @@ The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy
 
 ## Run times
 
-Wall time of one run in the CI run of commit b7c746d, in which up to eight single-threaded ngspice runs share the machine's eight cores, so a run's wall time is close to its CPU time:
+Wall time of one run in the CI run of commit e032140, in which up to eight single-threaded ngspice runs share the machine's eight cores. ngspice does not log its CPU time in these decks; ps read each burst run's CPU time within 20 s of its wall time at 69.5 minutes, so a run's wall time is close to its CPU time:
 
 | bench | time of one run |
 |---|---|
-| burst (235 us, truncation control with step pacers, KLU) on the extracted core | 74.5 minutes at ff_hot, 74.7 at fs_cold, 75.2 at tt at -45 dBm, 75.3 at tt at -48 dBm, 75.5 at ss_cold and 79.5 at sf_cold |
-| ocvs (12 us at 0.1 ns steps) | 687 to 761 s |
-| startup (20 ms) | 5 to 9 s |
+| burst (235 us, truncation control with step pacers, KLU) on the extracted core | 72.5 minutes at ff_hot, 73.5 at fs_cold, 74.2 at ss_cold, 74.4 at tt at -48 dBm, 75.0 at sf_cold and 75.0 at tt at -45 dBm |
+| ocvs (12 us at 0.1 ns steps) | 764 to 805 s |
+| startup (20 ms) | 9 to 12 s |
 | noise, idle, servo, offset (one seed) | 1 to 4 s each |
-| each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | 19 to 42 s, the sum of its checks' times |
+| each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | 18 to 41 s, the sum of its checks' times |
 
-`make` runs one burst, at tt and -48 dBm, which took 75.3 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. `.ci/run` prints its own wall time as its last line when `make test` passes: 4885 s (81 minutes) in that run. The specification aims at 30 minutes, and the six burst runs alone take 75 to 80 minutes on eight cores; on a machine with fewer cores CI would exceed its 120 minutes (doc/failure-burst-run-time.rst).
+`make` runs one burst, at tt and -48 dBm, which took 74.4 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. `.ci/run` prints its own wall time as its last line when `make test` passes: 4626 s (77 minutes) in that run. The specification aims at 30 minutes, and the six burst runs alone take 72 to 75 minutes on eight cores; on a machine with fewer cores CI would exceed its 120 minutes (doc/failure-burst-run-time.rst).
 
 Outside CI, `make seeds_burst RECORD_JOBS=11` runs the -48 dBm burst without mismatch and over ten seeds, eleven runs at once; on commit b90e643 they took 112 to 117 minutes of wall time on the eight cores (doc/runs.rst). With the default RECORD_JOBS of 4 it runs in three waves (not timed).
