@@ -9,7 +9,7 @@ BURST_RUN := build/signoff/lahra.sim.burst/spec/burst/tt_pin_dbm_-48.0
 
 LAYOUT := build/layout/lahra_detector.mag build/layout/lahra_fbbias.mag build/layout/lahra_bbamp.mag
 
-.PHONY: all netlists layout plot burst test unit signoff clean seeds seeds_startup seeds_burst strong crossings currents
+.PHONY: all netlists layout plot burst test unit signoff clean seeds seeds_startup seeds_burst strong crossings currents model_plots burst_plot
 all: burst
 
 netlists: $(NETLISTS)
@@ -97,3 +97,18 @@ crossings: netlists layout
 currents: netlists layout
 	$(call record,currents,signoff sim runs/lahra_currents.toml currents --corner $(SPEC_CORNERS) -j $(RECORD_JOBS) --out build/records/currents)
 	$(call record_failed,doc/runs/currents.txt)
+
+# model at the five corners, then the datasheet's plots from its run folders
+MODEL_RUNS := build/records/model/spec/model
+
+model_plots: netlists layout
+	$(call record,model,signoff sim signoff/lahra.toml model --corner $(SPEC_CORNERS) -j $(RECORD_JOBS) --out build/records/model)
+	$(call record_failed,doc/runs/model.txt)
+	python3 -m model.plots ber doc/ber.png $(MODEL_RUNS)/*
+	python3 -m model.plots ocvs doc/ocvs.png $(MODEL_RUNS)/*
+	python3 -m model.plots envelope doc/envelope.png $(MODEL_RUNS)/*
+
+# BURST_RECORD is the burst.dat of a burst run at tt and -45 dBm, BURST_TITLE names that run
+burst_plot:
+	@test -f "$(BURST_RECORD)" || { echo "set BURST_RECORD to a burst run's burst.dat" >&2; exit 1; }
+	python3 -m model.plots burst doc/burst.png $(BURST_RECORD) --title "$(BURST_TITLE)"

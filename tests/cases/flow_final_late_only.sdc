@@ -1,0 +1,4 @@
+current_design lahra_correlator
+create_clock -name rx_clk -period 500.0000 [get_ports {rx_clk}]
+set_propagated_clock [get_clocks {rx_clk}]
+set_timing_derate -late 1.0500
