@@ -49,7 +49,7 @@ First review
      - serious
      - Noise crossing a threshold under 1 mV makes stray clock edges that a noiseless transient never shows.
      - Threshold of at least 1.1 mV in every seed. The model counts false pulses.
-     - project row offset_minimum. The model and its false-pulse test are not built yet and are listed.
+     - project row offset_minimum. The model counts false pulses in gaps at Rice's rate, and its unit test (tests/test_model.py) checks the rate against a known answer. At the rest thresholds of the model bench (2.85 mV at ff_hot to 6.04 mV at fs_cold, doc/runs/model.txt) false pulses add nothing measurable to the bit error rate.
    * - DR-8
      - moderate
      - An inverting data path turned 1101 into 0010.
@@ -69,7 +69,7 @@ First review
      - moderate
      - rst_n keyed to the receiver rail alone lets the correlator start unreset.
      - rst_n held 15 ms after the later of the two rails.
-     - logic bench reset test, with the correlator. Not built yet and listed.
+     - logic bench reset test (tb/correlator_tb.sv): rst_n held low from time 0 through the rails' ramps and stray clock edges, failing on any unknown output; 0 failures (signoff sim on commit 8290ded). The datasheet states the host's reset.
    * - DR-12
      - serious
      - The tail and pair run out of headroom at the slow corners, since the pfet_01v8_lvt threshold rises at sf and at 0 C.
@@ -102,7 +102,7 @@ Second review
    * - S-4
      - The asymmetric servo rectifies noise, so vout settles below the replica's trip and the threshold falls, which neither a noiseless transient nor a model of missed pulses sees.
      - None yet. The first circuit's strong side is about 4 nA and its weak side about 12 pA at tt, a ratio near 300.
-     - Not built yet (the model). The cap on the ratio is still open. Both are listed.
+     - The model lowers the settled threshold by the noise quantile of the pump ratio: 3.69 to 3.42 mV at tt and 3.10 to 2.85 mV at ff_hot (doc/runs/model.txt), which leaves false pulses negligible, so no cap on the ratio is needed.
 
 Review of the first circuit
 ---------------------------
@@ -142,7 +142,7 @@ The first transistor-level receiver was read together with its full run at the f
      - moderate
      - A strong-to-weak ratio near 330 settles vout about 2.75 noise sigma below the replica's trip.
      - Carried in the model's threshold budget; the ratio stays.
-     - The model is not built yet and is listed in signoff/pending.
+     - model bench at every corner (rest_threshold_mv, doc/runs/model.txt): ratios of 298, 259, 105, 80 and 219 lower the threshold by 2.25 (sf_cold) to 2.71 (tt) sigma of the shaped noise, 0.22 to 0.31 mV.
 
 Review of the revised plan
 --------------------------

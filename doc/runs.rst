@@ -14,6 +14,7 @@ crossings     crossings-amplifier.txt    the amplifier bench at the crossings
 crossings     crossings-servo.txt        the servo bench at the crossings
 crossings     crossings-decoder.txt      the decoder bench at the crossings
 currents      currents.txt               the servo's pump currents and the gate bias elements' current at the five corners
+model_plots   model.txt                  the model bench at the five corners, and the datasheet's model plots from its runs
 ============  =========================  =================================================================
 
 The crossings are the corners of runs/lahra_crossings.toml, which adds ten corners to the five of the specification: ff at 0.55 V and 70 C, ss at 0.65 V and 0 C, ss and ff with the opposite resistor and capacitor corner, sf and fs with the high and with the low resistor and capacitor corner, and sf and fs at 0.55 V and 70 C. Every record comes from the extracted detector, amplifier and feedback bias, with the decoder and level shifters as schematics. A mismatch record gives each figure's range and sigma over its seeds. The crossings, currents and start-up seed records were run on commit a3936cc, whose circuit and layout are those of the CI run of commit 98a2d47.
@@ -42,3 +43,5 @@ detector bias line vg at time 0, mV         276.3 to 288.6    4.2    282.7
 All decisions fall inside the 17 to 35 us window, the earliest 6.3 us inside its start and the latest 10.9 us inside its end. The lowest detector peak, 7.67 mV in sample 9, still decodes four symbols; the shortest hold, 6.68 us, is in sample 2. The shifter figures, which no row judges, read 0.085 to 0.253 ns for the widest shifter edge and 21.2 to 24.4 ns for the longest shifter delay. Samples 1 and 5, the two that also finished in the earlier record on commit a3936cc with the fixed 0.12 ns step, read 10.68 and 9.74 mV, decisions 23.96 to 24.07 and 23.97 to 24.05 us, and holds 9.52 and 10.18 us, against 10.65 and 9.64 mV, 23.97 to 24.06 us for both, and 9.45 and 10.15 us there. The eleven runs took 112 to 117 minutes of wall time with eleven at once on eight cores; ps read 78 to 82 minutes of CPU time a run some 0.5 to 6 minutes before each finished, and ngspice does not log its own CPU time in this bench.
 
 On the layout before the vr rerouting (commit 1bca92f) samples 1 to 9 of the same record had each decoded four symbols with no stray edge, decisions 23.39 to 24.11 us, shortest hold 6.41 us, in 88 to 92 minutes each.
+
+The model record was run on commit 8290ded with `make model_plots RECORD_JOBS=5`, all five corners at once. Its figures are those of the datasheet's model tables: sensitivity -52.57, -50.16, -49.37, -53.56 and -50.26 dBm at tt, ss_cold, ff_hot, sf_cold and fs_cold, and peak errors of 2.0, 4.6, 7.7, 2.3 and 6.0 %. Each corner took 585 to 620 CPU seconds, as the bench prints for each of its runs.

@@ -35,14 +35,15 @@ def symbol_run(folder):
 def block_runs(folder):
     amplifier = blocks.amplifier(folder)
     noise = blocks.noise(folder)
+    threshold = blocks.threshold(folder)
     servo = blocks.servo(folder)
     decoder = blocks.decoder(folder)
     drift = spice.run(folder, "packet", packet.drift_deck(),
                       figures=["fresh_threshold_mv", "packet_threshold_mv", "packet_vcb_move_mv"])
-    return amplifier, noise, servo, decoder, drift
+    return amplifier, noise, threshold, servo, decoder, drift
 
 
-def receiver_from_runs(envelope, amplifier, noise, servo, decoder, drift):
+def receiver_from_runs(envelope, amplifier, noise, threshold, servo, decoder, drift):
     # the specification's noise band; the comparator, slower than the amplifier, passes little above it
     band = (noise.frequency_hz >= NOISE_BAND_HZ[0]) & (noise.frequency_hz <= NOISE_BAND_HZ[1])
     frequency_hz = noise.frequency_hz[band]
@@ -55,7 +56,7 @@ def receiver_from_runs(envelope, amplifier, noise, servo, decoder, drift):
         fall_us=envelope.fall_us,
         gain_db=amplifier.gain_db,
         bandwidth_hz=amplifier.bandwidth_hz,
-        offset_mv=drift.values["fresh_threshold_mv"],
+        offset_mv=threshold.threshold_mv,
         noise_uv=noise_uv,
         crossing_rate_hz=crossing_rate_hz,
         strong_weak_ratio=servo.strong_weak_ratio,
@@ -71,9 +72,9 @@ def main():
 
     envelope, staircase_cpu_s = carrier_runs(folder)
     transistor_peak_mv, symbol_cpu_s = symbol_run(folder)
-    amplifier, noise, servo, decoder, drift = block_runs(folder)
+    amplifier, noise, threshold, servo, decoder, drift = block_runs(folder)
 
-    receiver = receiver_from_runs(envelope, amplifier, noise, servo, decoder, drift)
+    receiver = receiver_from_runs(envelope, amplifier, noise, threshold, servo, decoder, drift)
     model_peak_mv = peak_mv(receiver, rf.SYMBOL_DBM, rf.SYMBOL_PULSE_US)
 
     figures = {
@@ -100,7 +101,8 @@ def main():
         "peak_error_pct": peak_error_pct(model_peak_mv, transistor_peak_mv),
     }
     cpu_s = {"staircase": staircase_cpu_s, "symbol": symbol_cpu_s, "amplifier": amplifier.cpu_s,
-             "noise": noise.cpu_s, "servo": servo.cpu_s, "decoder": decoder.cpu_s, "packet": drift.cpu_s}
+             "noise": noise.cpu_s, "threshold": threshold.cpu_s, "servo": servo.cpu_s,
+             "decoder": decoder.cpu_s, "packet": drift.cpu_s}
     print("model runs, cpu s: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu_s.items()))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -405,13 +405,22 @@ xflop rx_clk rx_data 0 0 vlogic vlogic q {flop}
 .control
 * rest level at the replica's trip, where the servo holds vout: coarse, then fine
 let rest_v = -1
+let trip_v = -1
 dc vrest 0 0.7 10m
 let half = v(vdd)[0]/2
 meas dc rest_v when v(xbias.vr)=$&half
-if rest_v < 0
-  echo "decoder: replica trip not found"
+meas dc trip_v when v(xdut.cmp)=$&half
+if ( rest_v < 0 ) or ( trip_v < 0 ) or ( trip_v > rest_v )
+  echo "decoder: replica trip or comparator trip not found below it"
   quit 1
 end
+
+* vout falls 50 mV past the comparator's trip, a pulse some 3 mV above the threshold at the input
+let swing_v = rest_v - trip_v + 50m
+let swing_mv = swing_v*1e3
+echo "decoder_swing_mv = $&swing_mv"
+* a vector lives in its own plot, so the swing crosses the fine sweep as a variable
+set swing_v = $&swing_v
 let low = rest_v - 10m
 let high = rest_v + 10m
 dc vrest $&low $&high 0.5m
@@ -423,6 +432,7 @@ if rest_v < 0
   quit 1
 end
 alterparam rest = $&rest_v
+alterparam swing = $swing_v
 reset
 
 save env xdut.cmp clk_lv data_lv rx_clk rx_data

@@ -2,10 +2,11 @@
 
 from model.receiver import ONE_PULSE_US, PACKET_BITS, SYMBOL_US
 
+# about the detector's output at -48 dBm
 PULSE_MV = 12.0
 START_US = 10.0
 RAMP_MV_PER_US = 0.1
-RAMP_US = 200.0
+RAMP_US = 400.0
 
 
 def input_pwl(packet):

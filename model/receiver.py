@@ -198,5 +198,5 @@ TYPICAL = Receiver(
     crossing_rate_hz=84.53e3,
     strong_weak_ratio=297.95,
     drift_mv_per_ms=0.3805,
-    decision_us=23.79,
+    decision_us=23.81,
 )

@@ -30,7 +30,7 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-Every figure below comes from the CI run of commit e032140 (`.ci/run` in a fresh clone on this machine, with an empty HOME), which exited 0 after 4626 s with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). Nothing comes from a model yet. Rows marked pending stand in signoff/pending with their reason.
+Every figure below comes from the CI run of commit e032140 (`.ci/run` in a fresh clone on this machine, with an empty HOME), which exited 0 after 4626 s with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The sensitivity and model_agreement rows come from the Python model with parameters from extracted block runs at the same corner (`make model_plots` on commit 8290ded, doc/runs/model.txt), and the logic and flow rows from `signoff sim` of the logic and flow benches on commit 8290ded. Rows marked pending stand in signoff/pending with their reason. doc/datasheet.rst gives every figure with its mark.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
@@ -47,8 +47,13 @@ Every figure below comes from the CI run of commit e032140 (`.ci/run` in a fresh
 | idle_power, nW | <= 150 | 123.7 | | | | | met |
 | idle_power_stretch, nW | <= 80 | 123.7 | | | | | missed (stretch) |
 | idle_power_corners (project), nW | <= 200 | 123.7 | 87.3 | 198.4 | 75.3 | 112.8 | met, 1.6 nW (0.8 %) margin at ff_hot |
-| sensitivity, model_agreement | | | | | | | pending, no model yet |
-| logic_bench, flow_setup, flow_hold, flow_violations | | | | | | | pending, no correlator yet |
+| sensitivity, dBm at BER 1e-3 (model) | <= -48 | -52.57 | -50.16 | -49.37 | -53.56 | -50.26 | met, 1.37 dB margin at ff_hot |
+| sensitivity_stretch, dBm (model) | <= -52 | -52.57 | -50.16 | -49.37 | -53.56 | -50.26 | met at tt and sf_cold only (stretch) |
+| model_agreement, peak error for a -50 dBm symbol, % | <= 15 | 2.0 | 4.6 | 7.7 | 2.3 | 6.0 | met |
+| logic_bench, failures (RTL, Icarus) | 0 | 0 | | | | | met |
+| flow_setup, worst of slow and fast, ns | >= 0 | 7.31 | | | | | met |
+| flow_hold, worst of slow and fast, ns | >= 0 | 0.219 | | | | | met |
+| flow_violations (routing DRC, antenna, unrouted) | 0 | 0 | | | | | met |
 
 Each drawn block also has its own configuration of kind analog, with zero DRC errors in Magic and in the kit's KLayout deck, an LVS match, and one short row on the block alone (extracted, same CI run):
 
@@ -68,11 +73,11 @@ The burst runs of the same CI run give these further figures at -45 dBm (and at 
 | longest comparator pulse of a zero, us | 13.7 | 13.8 | 11.1 | 15.9 | 12.0 | 12.4 |
 | shortest hold at the flop, us | 6.23 | 7.35 | 7.40 | 4.41 | 8.18 | 7.29 |
 
-The decision window is 17 to 35 us, so ss_cold decides 4.25 us inside its end and ff_hot 1.56 us inside its start. The burst's peaks read about 2 mV under those of a 0.03 ns step at tt and ss_cold (doc/failure-burst-run-time.rst). At ff_hot the measurement script found no rx_data crossing after one falling data_lv crossing, at 72.1 us, and so printed no shifter delay there; at the bench's step in the gaps (up to 10 ns) a 20 ns shifter delay is not resolved reliably. The planted faults are caught: tests/faults/replica_skew_reversed.patch by offset_minimum, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (seeds, -20 dBm, crossings, currents) are recorded under doc/runs/ and described in doc/runs.rst.
+The decision window is 17 to 35 us, so ss_cold decides 4.25 us inside its end and ff_hot 1.56 us inside its start. The burst's peaks read about 2 mV under those of a 0.03 ns step at tt and ss_cold (doc/failure-burst-run-time.rst). At ff_hot the measurement script found no rx_data crossing after one falling data_lv crossing, at 72.1 us, and so printed no shifter delay there; at the bench's step in the gaps (up to 10 ns) a 20 ns shifter delay is not resolved reliably. The planted faults are caught: tests/faults/replica_skew_reversed.patch by offset_minimum, tests/faults/comparator_pulldown_wide.patch (a comparator pull-down ten times too wide, which triples the threshold) by sensitivity, tests/faults/correlator_error_compare.patch (an off-by-one in the correlator's error compare) by logic_bench, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (seeds, -20 dBm, crossings, currents) are recorded under doc/runs/ and described in doc/runs.rst.
 
 ## Tools
 
-The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy, scipy and pytest, which .ci/run installs from PyPI), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. `make plot` also needs KLayout. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which is printed at the end of every test run.
+The project needs, on the PATH: xschem, Magic, ngspice, Icarus Verilog (iverilog and vvp), Yosys and OpenROAD, GNU make, python3 (numpy, scipy and pytest, which .ci/run installs from PyPI), the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts with its sky130hd platform under `$FLOW_HOME`, and `signoff`, the sign-off command that judges every row of the specification. `make plot` also needs KLayout, and `make model_plots` and `make burst_plot` need matplotlib. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which is printed at the end of every test run.
 
 ## Use
 
@@ -83,6 +88,8 @@ The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy
 | `make netlists` | only the netlists, in build/netlist/ |
 | `make layout` | the drawn blocks from layout/lahra_core.tcl, in build/layout/ |
 | `make plot` | doc/layout.png from the drawn blocks' GDS |
+| `make model_plots` | the model bench at the five corners, recorded in doc/runs/model.txt, and doc/ber.png, doc/ocvs.png and doc/envelope.png from its runs |
+| `make burst_plot BURST_RECORD=... BURST_TITLE=...` | doc/burst.png from a burst run's burst.dat |
 | `make seeds`, `make strong`, `make crossings`, `make currents` | runs outside CI, recorded under doc/runs/ (doc/runs.rst): start-up and the -48 dBm burst over 10 seeds, the -20 dBm burst and each block's shortest bench at the crossings of the specification's ranges, which are too long for CI, and the servo's pump currents and the gate bias elements' current at the five corners |
 | `signoff sim signoff/lahra.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
@@ -97,8 +104,12 @@ The project needs, on the PATH: xschem, Magic, ngspice, GNU make, python3 (numpy
 | layout/ | the Magic script that draws the analog core, and its plot script |
 | runs/ | configurations used only by runs outside CI: the crossing corners (`make crossings`), the currents bench (`make currents`) and the long burst records with doubled time-outs (`make seeds_burst`, `make strong`) |
 | signoff/ | the configurations, the locked limits copied unchanged, and the pending list |
-| doc/ | the architecture, the design review table, the layout, the match tuning, the recorded runs, and one note for each design failure met |
-| tests/ | unit tests of the measurement code, their cases, and the planted circuit fault |
+| doc/ | the datasheet and its plots, the architecture, the design review table, the layout, the match tuning, the recorded runs, and one note for each design failure met |
+| model/ | the Python model of errors and noise (model/receiver.py), its fitting code, and the model bench's block runs and carrier runs |
+| rtl/ | lahra_correlator in SystemVerilog |
+| tb/ | the correlator's self-checking Icarus testbench and the logic bench's driver |
+| flow/ | the OpenROAD flow's configuration, constraints and final timing script, and the flow bench's script |
+| tests/ | unit tests of the measurement, model and report code, their cases, and the planted faults |
 
 ## Run times
 
@@ -110,6 +121,9 @@ Wall time of one run in the CI run of commit e032140, in which up to eight singl
 | ocvs (12 us at 0.1 ns steps) | 764 to 805 s |
 | startup (20 ms) | 9 to 12 s |
 | noise, idle, servo, offset (one seed) | 1 to 4 s each |
+| model (block runs, detector staircase, -50 dBm symbol, packet transient) | 585 to 620 CPU-s a corner in `make model_plots` on commit 8290ded, five at once (not yet timed in CI) |
+| logic (Icarus) | about 2 s |
+| flow (RTL to routed correlator, two cores) | about 105 s wall and 140 CPU-s in one trial run timed with /usr/bin/time (not yet timed in CI) |
 | each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | 18 to 41 s, the sum of its checks' times |
 
 `make` runs one burst, at tt and -48 dBm, which took 74.4 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. `.ci/run` prints its own wall time as its last line when `make test` passes: 4626 s (77 minutes) in that run. The specification aims at 30 minutes, and the six burst runs alone take 72 to 75 minutes on eight cores; on a machine with fewer cores CI would exceed its 120 minutes (doc/failure-burst-run-time.rst).
