@@ -152,6 +152,6 @@ lahra_detector, lahra_bbamp and lahra_fbbias are drawn by one Magic Tcl script w
 Model and correlator
 --------------------
 
-The Python model (model/) takes its figures from block runs at the corner and predicts the bit error rate against available input power. Its bench, `model`, runs once a corner on the extracted detector, amplifier and feedback bias with the schematic decoder and shifters: a detector staircase through the match (-58 dBm from zero for the rise, a gap for the fall, then -46 and -36 dBm for the compression), the amplifier's AC response, .noise with the match and source, the servo's pump currents and weak slew, the decoder's decision time, a transient of 32 one-symbols on the amplifier and bias that gives the threshold before and after a packet, and a -50 dBm symbol whose peak is compared with the model's. The symbol is a zero, a 10 us pulse, in place of a one's 40 us: the detector settles within a few microseconds, so the peak is the same, and the 30 us of carrier saved are about 11 CPU minutes at each corner, which the planted circuit fault aimed at the sensitivity row would spend again. The carrier runs use a relative tolerance of 1e-4, which reads the detector's output about 11 % (tt) and up to 25 % (ff_hot) below the ocvs bench's 1e-5 and so errs on the pessimistic side. The bench takes about 10 CPU minutes a corner.
+The Python model (model/) takes its figures from block runs at the corner and predicts the bit error rate against available input power. Its bench, `model`, runs once a corner on the extracted detector, amplifier and feedback bias with the schematic decoder and shifters: a detector staircase through the match (-58 dBm from zero for the rise, a gap for the fall, then -46 and -36 dBm for the compression), the amplifier's AC response, .noise with the match and source, the servo's pump currents and weak slew, the settled threshold, the decoder's decision time with vout driven 50 mV past the comparator's trip, a transient of 32 one-symbols on the amplifier and bias that gives the threshold before and after a packet, and a -50 dBm symbol whose peak is compared with the model's. The symbol is a zero, a 10 us pulse, in place of a one's 40 us: the detector settles within a few microseconds, so the peak is the same, and the 30 us of carrier saved are about 11 CPU minutes at each corner, which the planted circuit fault aimed at the sensitivity row would spend again. The carrier runs use a relative tolerance of 1e-4, which reads the detector's output about 11 % (tt) and up to 25 % (ff_hot) below the ocvs bench's 1e-5 and so errs on the pessimistic side. The bench takes about 10 CPU minutes a corner.
 
 lahra_correlator (rtl/) is one module in sky130_fd_sc_hd on the logic rail. Its bench (tb/) runs in Icarus with no corner, and its flow (flow/) is the kit's stock OpenROAD flow on sky130hd with slow and fast Liberty corners and a 5 % derate.

@@ -54,7 +54,7 @@ The correlator shifts rx_data into bit 0 at each rising edge of rx_clk. wake ris
 Performance
 -----------
 
-Each figure is marked extracted (the drawn core as extracted by Magic, capacitance only, with the decoder and shifters as schematics), schematic, model (the Python model with parameters from extracted block runs at the same corner) or RTL. The transistor figures come from the CI run of commit e032140 (`.ci/run` in a fresh clone); the CI run of commit d5b92dc gave the same figures. The model figures come from `make model_plots` on commit 8290ded (doc/runs/model.txt). Noise is an estimate from .noise, because ngspice's devices are silent in transient.
+Each figure is marked extracted (the drawn core as extracted by Magic, capacitance only, with the decoder and shifters as schematics), schematic, model (the Python model with parameters from extracted block runs at the same corner) or RTL. The transistor figures come from the CI run of commit e032140 (`.ci/run` in a fresh clone); the CI run of commit d5b92dc gave the same figures. The model figures come from `make model_plots` on commit 8bd3bad (doc/runs/model.txt). Noise is an estimate from .noise, because ngspice's devices are silent in transient.
 
 ===============================================  ============  ======  =======  ======  =======  =======  =========
 figure                                           limit         tt      ss_cold  ff_hot  sf_cold  fs_cold  mark
@@ -99,7 +99,7 @@ Error model
 
 The model predicts the bit error rate from figures that its bench takes from block runs at each corner. The envelope at the amplifier input follows V = S P / sqrt(1 + P / Pc), square law at low power and linear law far above the compression power Pc, with S and Pc fitted to the detector's settled output at -58, -46 and -36 dBm through the match. It rises and falls with the detector's first-order time constants and reaches the comparator through the amplifier's pole. The threshold at the amplifier input is the servo-settled offset, lowered by the servo's rectified noise: with a strong-to-weak pump ratio r the servo parks vout so that noise reaches the replica's trip a fraction 1/(1 + r) of the time, z = Q^-1(1/(1 + r)) noise sigma nearer the comparator (2.75 sigma at r = 330). Over a packet of ones the weak side raises the threshold, and the model takes that drift from a transient of 32 one-symbols.
 
-A pulse is missed when its peak does not clear the threshold at the end of a packet, with Gaussian noise of the amplifier's shaped input-referred density. A pulse is decided wrongly when its width at the comparator, with the crossing jitter of noise over the envelope's slope, lies on the wrong side of the decoder's decision time. A gap holds a false pulse at Rice's rate of crossings of the rest threshold. A false pulse is short, so it adds a zero, and a missed pulse drops a bit. The three are combined for equiprobable ones and zeros.
+A pulse is missed when its peak does not clear the threshold at the end of a packet, with Gaussian noise of the amplifier's shaped input-referred density. A pulse is decided wrongly when its width at the comparator, with the crossing jitter of noise over the envelope's slope, lies on the wrong side of the decoder's decision time, which the decoder run measures with vout driven 50 mV past the comparator's trip. A gap holds a false pulse at Rice's rate of crossings of the rest threshold. A false pulse is short, so it adds a zero, and a missed pulse drops a bit. The three are combined for equiprobable ones and zeros.
 
 The core is `model.receiver`, a set of functions of a `Receiver` of figures, so that figures typed in by hand (any published receiver's, for example) can be put through it:
 
@@ -129,7 +129,7 @@ noise at the comparator, input-referred, uV rms  99.8         103.0        106.4
 Rice's zero-crossing rate, kHz                   84.5         86.9         86.3         80.1           102.3
 strong-to-weak pump ratio                        298          259          105          80             219
 threshold drift over 32 ones, mV                 0.49         0.08         3.38         0.10           0.93
-decoder decision time, us                        23.8         31.4         18.6         26.7           23.3
+decoder decision time, us                        23.8         31.2         18.6         26.8           23.3
 peak for -50 dBm, model / transistors, mV        7.65 / 7.80  5.77 / 6.05  5.67 / 6.15  11.21 / 11.47  7.80 / 8.30
 ===============================================  ===========  ===========  ===========  =============  ===========
 
@@ -164,4 +164,4 @@ servo senses vout through a skewed replica  the amplifier's offset is then insid
 Run times
 ---------
 
-The model bench takes 585 to 620 CPU seconds a corner (doc/runs/model.txt): 272 to 300 s for the detector staircase, 231 to 260 s for the -50 dBm symbol, 44 to 53 s for the packet transient and under 30 s for the other block runs together. The logic bench takes about 2 s and the flow about 2 minutes on two cores. The README lists every bench's run time in CI.
+The model bench takes 591 to 626 CPU seconds a corner (doc/runs/model.txt): 295 to 327 s for the detector staircase, 226 to 238 s for the -50 dBm symbol, 39 to 52 s for the packet transient and under 31 s for the other block runs together. The logic bench takes about 2 s and the flow about 2 minutes on two cores. The README lists every bench's run time in CI.

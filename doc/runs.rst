@@ -44,4 +44,4 @@ All decisions fall inside the 17 to 35 us window, the earliest 6.3 us inside its
 
 On the layout before the vr rerouting (commit 1bca92f) samples 1 to 9 of the same record had each decoded four symbols with no stray edge, decisions 23.39 to 24.11 us, shortest hold 6.41 us, in 88 to 92 minutes each.
 
-The model record was run on commit 8290ded with `make model_plots RECORD_JOBS=5`, all five corners at once. Its figures are those of the datasheet's model tables: sensitivity -52.57, -50.16, -49.37, -53.56 and -50.26 dBm at tt, ss_cold, ff_hot, sf_cold and fs_cold, and peak errors of 2.0, 4.6, 7.7, 2.3 and 6.0 %. Each corner took 585 to 620 CPU seconds, as the bench prints for each of its runs.
+The model record was run on commit 8bd3bad with `make model_plots RECORD_JOBS=5`, all five corners at once. Its figures are those of the datasheet's model tables: sensitivity -52.57, -50.16, -49.37, -53.56 and -50.26 dBm at tt, ss_cold, ff_hot, sf_cold and fs_cold, and peak errors of 2.0, 4.6, 7.7, 2.3 and 6.0 %. Each corner took 591 to 626 CPU seconds, as the bench prints for each of its runs.

@@ -30,7 +30,7 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-Every figure below comes from the CI run of commit e032140 (`.ci/run` in a fresh clone on this machine, with an empty HOME), which exited 0 after 4626 s with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The sensitivity and model_agreement rows come from the Python model with parameters from extracted block runs at the same corner (`make model_plots` on commit 8290ded, doc/runs/model.txt), and the logic and flow rows from `signoff sim` of the logic and flow benches on commit 8290ded. Rows marked pending stand in signoff/pending with their reason. doc/datasheet.rst gives every figure with its mark.
+Every figure below comes from the CI run of commit e032140 (`.ci/run` in a fresh clone on this machine, with an empty HOME), which exited 0 after 4626 s with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The sensitivity and model_agreement rows come from the Python model with parameters from extracted block runs at the same corner (`make model_plots` on commit 8bd3bad, doc/runs/model.txt), and the logic and flow rows from `signoff sim` of the logic and flow benches on commit 8290ded. Rows marked pending stand in signoff/pending with their reason. doc/datasheet.rst gives every figure with its mark.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The burst runs of the same CI run give these further figures at -45 dBm (and at 
 | longest comparator pulse of a zero, us | 13.7 | 13.8 | 11.1 | 15.9 | 12.0 | 12.4 |
 | shortest hold at the flop, us | 6.23 | 7.35 | 7.40 | 4.41 | 8.18 | 7.29 |
 
-The decision window is 17 to 35 us, so ss_cold decides 4.25 us inside its end and ff_hot 1.56 us inside its start. The burst's peaks read about 2 mV under those of a 0.03 ns step at tt and ss_cold (doc/failure-burst-run-time.rst). At ff_hot the measurement script found no rx_data crossing after one falling data_lv crossing, at 72.1 us, and so printed no shifter delay there; at the bench's step in the gaps (up to 10 ns) a 20 ns shifter delay is not resolved reliably. The planted faults are caught: tests/faults/replica_skew_reversed.patch by offset_minimum, tests/faults/comparator_pulldown_wide.patch (a comparator pull-down ten times too wide, which triples the threshold) by sensitivity, tests/faults/correlator_error_compare.patch (an off-by-one in the correlator's error compare) by logic_bench, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (seeds, -20 dBm, crossings, currents) are recorded under doc/runs/ and described in doc/runs.rst.
+The decision window is 17 to 35 us, so ss_cold decides 4.25 us inside its end and ff_hot 1.56 us inside its start. The burst's peaks read about 2 mV under those of a 0.03 ns step at tt and ss_cold (doc/failure-burst-run-time.rst). At ff_hot the measurement script found no rx_data crossing after one falling data_lv crossing, at 72.1 us, and so printed no shifter delay there; at the bench's step in the gaps (up to 10 ns) a 20 ns shifter delay is not resolved reliably. The planted faults are caught: tests/faults/replica_skew_reversed.patch by offset_minimum, tests/faults/comparator_pulldown_wide.patch (the comparator's pull-down entered three times too wide, which nearly doubles the threshold at tt) by sensitivity, tests/faults/correlator_error_compare.patch (an off-by-one in the correlator's error compare) by logic_bench, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (seeds, -20 dBm, crossings, currents) are recorded under doc/runs/ and described in doc/runs.rst.
 
 ## Tools
 
@@ -121,7 +121,7 @@ Wall time of one run in the CI run of commit e032140, in which up to eight singl
 | ocvs (12 us at 0.1 ns steps) | 764 to 805 s |
 | startup (20 ms) | 9 to 12 s |
 | noise, idle, servo, offset (one seed) | 1 to 4 s each |
-| model (block runs, detector staircase, -50 dBm symbol, packet transient) | 585 to 620 CPU-s a corner in `make model_plots` on commit 8290ded, five at once (not yet timed in CI) |
+| model (block runs, detector staircase, -50 dBm symbol, packet transient) | 591 to 626 CPU-s a corner in `make model_plots` on commit 8bd3bad, five at once (not yet timed in CI) |
 | logic (Icarus) | about 2 s |
 | flow (RTL to routed correlator, two cores) | about 105 s wall and 140 CPU-s in one trial run timed with /usr/bin/time (not yet timed in CI) |
 | each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | 18 to 41 s, the sum of its checks' times |
