@@ -54,7 +54,7 @@ The correlator shifts rx_data into bit 0 at each rising edge of rx_clk. wake ris
 Performance
 -----------
 
-Each figure is marked extracted (the drawn core as extracted by Magic, capacitance only, with the decoder and shifters as schematics), schematic, model (the Python model with parameters from extracted block runs at the same corner) or RTL. The transistor figures come from the CI run of commit e032140 (`.ci/run` in a fresh clone); the CI run of commit d5b92dc gave the same figures. The model figures come from `make model_plots` on commit 8bd3bad (doc/runs/model.txt). Noise is an estimate from .noise, because ngspice's devices are silent in transient.
+Each figure is marked extracted (the drawn core as extracted by Magic, capacitance only, with the decoder and shifters as schematics), schematic, model (the Python model with parameters from extracted block runs at the same corner) or RTL. The transistor figures come from the CI run of commit e032140 (`.ci/run` in a fresh clone); the CI runs of commits d5b92dc and d972e67 gave the same figures. The model figures come from `make model_plots` on commit 8bd3bad (doc/runs/model.txt), and the CI run of commit d972e67 gave them again. Noise is an estimate from .noise, because ngspice's devices are silent in transient.
 
 ===============================================  ============  ======  =======  ======  =======  =======  =========
 figure                                           limit         tt      ss_cold  ff_hot  sf_cold  fs_cold  mark

@@ -216,3 +216,13 @@ that of the CI run of commit b7c746d, and the whole run took 4626 s. The 50-minu
 missed, by 22.5 to 25 minutes, after the attempts above (truncation control alone, KLU, step
 pacers with the truncation control, and the probes of trtol, gear, reltol and pacer shapes), and
 is listed as ci_time in signoff/pending.
+
+The CI run of commit d972e67, which adds the model, logic and flow benches and two planted faults,
+took 6255 s. Its spec check took 4478 s, with the burst runs at 69.9 to 74.5 minutes, and the
+model bench's five runs (551 to 589 CPU seconds each) fitted beside them. Its faults check took
+1666 s, because the comparator fault reruns the sensitivity row, one model run of about ten
+minutes at each corner, and signoff ran those two at a time. Catching that fault with a short
+row instead (its threshold of 10.0 mV at fs_cold misses offset_corners, in a copy of the model
+bench run outside CI) would save most of those 28 minutes, but the fault would then no longer be
+judged by a figure of the model; this was not tried in CI.
+

@@ -30,7 +30,7 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-Every figure below comes from the CI run of commit e032140 (`.ci/run` in a fresh clone on this machine, with an empty HOME), which exited 0 after 4626 s with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The sensitivity and model_agreement rows come from the Python model with parameters from extracted block runs at the same corner (`make model_plots` on commit 8bd3bad, doc/runs/model.txt), and the logic and flow rows from `signoff sim` of the logic and flow benches on commit 8290ded. Rows marked pending stand in signoff/pending with their reason. doc/datasheet.rst gives every figure with its mark.
+Every transistor figure below comes from the CI run of commit e032140 (`.ci/run` in a fresh clone on this machine, with an empty HOME), which exited 0 after 4626 s with SIGNOFF OPEN for signoff/lahra.toml and SIGNOFF PASS for the three analog configurations. The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The sensitivity and model_agreement rows come from the Python model with parameters from extracted block runs at the same corner (`make model_plots` on commit 8bd3bad, doc/runs/model.txt), and the logic and flow rows from `signoff sim` of the logic and flow benches on commit 8290ded. The CI run of commit d972e67 exited 0 after 6255 s with the same verdicts, and gave every figure of this table again, the model, logic and flow rows included, to the digits shown. Its only failed row is ocvs, which is listed, and all three planted faults of signoff/lahra.toml were caught. Rows marked pending stand in signoff/pending with their reason. doc/datasheet.rst gives every figure with its mark.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
@@ -113,19 +113,19 @@ The project needs, on the PATH: xschem, Magic, ngspice, Icarus Verilog (iverilog
 
 ## Run times
 
-Wall time of one run in the CI run of commit e032140, in which up to eight single-threaded ngspice runs share the machine's eight cores. ngspice does not log its CPU time in these decks; ps read each burst run's CPU time within 20 s of its wall time at 69.5 minutes, so a run's wall time is close to its CPU time:
+Wall time of one run in the CI run of commit d972e67, in which up to eight single-threaded ngspice runs share the machine's eight cores. ngspice does not log its CPU time in these decks; ps read each burst run's CPU time within 20 s of its wall time at 69.5 minutes, so a run's wall time is close to its CPU time:
 
 | bench | time of one run |
 |---|---|
-| burst (235 us, truncation control with step pacers, KLU) on the extracted core | 72.5 minutes at ff_hot, 73.5 at fs_cold, 74.2 at ss_cold, 74.4 at tt at -48 dBm, 75.0 at sf_cold and 75.0 at tt at -45 dBm |
-| ocvs (12 us at 0.1 ns steps) | 764 to 805 s |
+| burst (235 us, truncation control with step pacers, KLU) on the extracted core | 69.9 minutes at ss_cold, 71.9 at ff_hot, 72.5 at tt at -48 dBm, 73.2 at fs_cold, 74.2 at tt at -45 dBm and 74.5 at sf_cold |
+| ocvs (12 us at 0.1 ns steps) | 653 to 757 s, as ngspice logs it |
 | startup (20 ms) | 9 to 12 s |
 | noise, idle, servo, offset (one seed) | 1 to 4 s each |
-| model (block runs, detector staircase, -50 dBm symbol, packet transient) | 591 to 626 CPU-s a corner in `make model_plots` on commit 8bd3bad, five at once (not yet timed in CI) |
+| model (block runs, detector staircase, -50 dBm symbol, packet transient) | 551 to 589 CPU-s a corner, as the bench prints for its runs (591 to 626 in `make model_plots` on commit 8bd3bad, five at once) |
 | logic (Icarus) | about 2 s |
-| flow (RTL to routed correlator, two cores) | about 105 s wall and 140 CPU-s in one trial run timed with /usr/bin/time (not yet timed in CI) |
+| flow (RTL to routed correlator, two cores) | 85 s wall; one trial run outside CI, timed with /usr/bin/time, took 105 s wall and 140 CPU-s |
 | each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | 18 to 41 s, the sum of its checks' times |
 
-`make` runs one burst, at tt and -48 dBm, which took 74.4 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. `.ci/run` prints its own wall time as its last line when `make test` passes: 4626 s (77 minutes) in that run. The specification aims at 30 minutes, and the six burst runs alone take 72 to 75 minutes on eight cores; on a machine with fewer cores CI would exceed its 120 minutes (doc/failure-burst-run-time.rst).
+`make` runs one burst, at tt and -48 dBm, which took 72.5 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. `.ci/run` prints its own wall time as its last line when `make test` passes: 6255 s (104 minutes) in that run, of which the spec check took 4478 s and the faults check 1666 s. The faults check reruns the sensitivity row for the planted comparator fault at the five corners, and signoff ran those model runs two at a time, about 28 minutes. The specification aims at 30 minutes, the six burst runs alone take 70 to 75 minutes on eight cores, and the run is 16 minutes inside the 120-minute limit, so on a machine with fewer cores CI would exceed it (doc/failure-burst-run-time.rst).
 
 Outside CI, `make seeds_burst RECORD_JOBS=11` runs the -48 dBm burst without mismatch and over ten seeds, eleven runs at once; on commit b90e643 they took 112 to 117 minutes of wall time on the eight cores (doc/runs.rst). With the default RECORD_JOBS of 4 it runs in three waves (not timed).
