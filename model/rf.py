@@ -98,8 +98,8 @@ def staircase_deck(lmatch):
 
 def symbol_deck(lmatch):
     end_us = SYMBOL_START_US + SYMBOL_PULSE_US
-    segments = ((None, 0.0, SYMBOL_START_US), (SYMBOL_DBM, SYMBOL_START_US, end_us), (None, end_us, end_us + 0.5))
-    deck = CIRCUIT.format(lmatch=lmatch, carrier_hz=CARRIER_HZ, amplitude=amplitude_pwl(segments[1:]),
+    segments = ((SYMBOL_DBM, SYMBOL_START_US, end_us), (None, end_us, end_us + 0.5))
+    deck = CIRCUIT.format(lmatch=lmatch, carrier_hz=CARRIER_HZ, amplitude=amplitude_pwl(segments),
                           sample_ns=SAMPLE_NS, stop_us=end_us + 0.5)
     # the peak of the baseband, read as the largest average over windows shorter than the rise
     deck += f"""\
