@@ -94,6 +94,20 @@ The decision window is 17 to 35 us after a pulse starts.
 
 .. image:: burst.png
 
+Strong signals
+--------------
+
+A strong carrier does not desensitise the receiver. Two diode-connected devices across the amplifier's inputs hold the detector's differential output to about 0.4 V, so the coupling capacitors keep their charge and the servo's C_B moves by a few mV instead of winding to the rail (doc/failure-strong-pulse-recovery.rst). The recovery bench reads the threshold at the amplifier input 2, 10 and 20 ms after a 10 us carrier pulse began (extracted core, `signoff sim signoff/lahra.toml recovery` on commit ab7f68d):
+
+=================================================  ============  =============  =============  =============  =============  =============  =========
+figure                                             limit         tt             ss_cold        ff_hot         sf_cold        fs_cold        mark
+=================================================  ============  =============  =============  =============  =============  =============  =========
+threshold after a -20 dBm pulse, mV                1.1 to 8      3.75 to 3.78   5.50 to 5.52   2.95 to 3.27   4.79 to 4.81   6.40 to 6.58   extracted
+threshold after a -30 dBm pulse, mV                1.1 to 8      3.74 to 3.78   5.53 to 5.54   2.97 to 3.29   4.79 to 4.80   6.37 to 6.54   extracted
+=================================================  ============  =============  =============  =============  =============  =============  =========
+
+Each read lies within 0.2 mV of the corner's settled threshold. No bench reads the threshold earlier than 2 ms after a strong pulse. The -30 dBm figures are recorded outside CI (doc/runs/recovery-medium.txt).
+
 Error model
 -----------
 

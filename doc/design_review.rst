@@ -268,6 +268,24 @@ After the blocks were built, a second reviewer, given only the specification and
 
 The reviewer found no fault in the detector's follower stack (R0 192 to 218 kOhm at a fixed 0.8 nA at every corner), the detector's bias elements (gate offset at most 0.3 mV from junction leakage at 70 C, under 1 mV of gate shift after a -20 dBm pulse), the pair's well on vcm, the amplifier's input coupling, the auto-zero node's kT/C and injection, and the auto-zeroed stage's idle current. It did not check the decoder at power-up, a 2 us pulse, or the benches' CPU time.
 
+Found after landing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 26 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, state
+   * - L-1
+     - serious
+     - A -20 dBm pulse pushed the pair's gates past conducting devices, and the servo wound C_B to the rail: deaf over 20 ms.
+     - Input clamp, long switches and elements.
+     - recovery rows, met at every corner.
+
 Changes after review
 --------------------
 

@@ -150,7 +150,7 @@ C {lab_pin.sym} 1820 2280 0 1 {name=l83 lab=vctl}
 C {lab_pin.sym} 1820 2250 0 1 {name=l84 lab=vcm}
 T {input clamp} 0 2650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=M20 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {holds inp - inn to a few hundred mv, so a strong pulse drives neither gate far past vcm and little charge leaves cs; gohms below 0.1 v} 40 2740 0 0 0.2 0.2 {}
+T {holds inp - inn to about 0.4 v, so a strong pulse drives neither gate far past vcm and little charge leaves cs; over 0.5 gohm near zero, so the detector sees no load} 40 2740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2770 0 1 {name=l85 lab=inp}
 C {lab_pin.sym} -20 2800 0 0 {name=l86 lab=inp}
 C {lab_pin.sym} 20 2830 0 1 {name=l87 lab=inn}

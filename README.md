@@ -90,7 +90,7 @@ The project needs, on the PATH: xschem, Magic, ngspice, Icarus Verilog (iverilog
 | `make plot` | doc/layout.png from the drawn blocks' GDS |
 | `make model_plots` | the model bench at the five corners, recorded in doc/runs/model.txt, and doc/ber.png, doc/ocvs.png and doc/envelope.png from its runs |
 | `make burst_plot BURST_RECORD=... BURST_TITLE=...` | doc/burst.png from a burst run's burst.dat |
-| `make seeds`, `make strong`, `make crossings`, `make currents` | runs outside CI, recorded under doc/runs/ (doc/runs.rst): start-up and the -48 dBm burst over 10 seeds, the -20 dBm burst and each block's shortest bench at the crossings of the specification's ranges, which are too long for CI, and the servo's pump currents and the gate bias elements' current at the five corners |
+| `make seeds`, `make strong`, `make recovery_medium`, `make recovery_burst`, `make crossings`, `make currents` | runs outside CI, recorded under doc/runs/ (doc/runs.rst): start-up and the -48 dBm burst over 10 seeds, the -20 dBm burst, the recovery rows after a -30 dBm pulse at the five corners, a -45 dBm burst 2 ms after a -20 dBm burst at tt, and each block's shortest bench at the crossings of the specification's ranges, which are too long for CI, and the servo's pump currents and the gate bias elements' current at the five corners |
 | `signoff sim signoff/lahra.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
 `.ci/run` installs what the tests import and calls `make test`.
@@ -102,7 +102,7 @@ The project needs, on the PATH: xschem, Magic, ngspice, Icarus Verilog (iverilog
 | xschem/ | one schematic a block, with the reason for each size beside the device, and the block symbols |
 | benches/ | ngspice decks of the specification's benches, the off-chip match, and the burst measurement script |
 | layout/ | the Magic script that draws the analog core, and its plot script |
-| runs/ | configurations used only by runs outside CI: the crossing corners (`make crossings`), the currents bench (`make currents`) and the long burst records with doubled time-outs (`make seeds_burst`, `make strong`) |
+| runs/ | configurations used only by runs outside CI: the crossing corners (`make crossings`), the currents bench (`make currents`), and the long records with doubled time-outs (`make seeds_burst`, `make strong`, `make recovery_medium`, `make recovery_burst`) |
 | signoff/ | the configurations, the locked limits copied unchanged, and the pending list |
 | doc/ | the datasheet and its plots, the architecture, the design review table, the layout, the match tuning, the recorded runs, and one note for each design failure met |
 | model/ | the Python model of errors and noise (model/receiver.py), its fitting code, and the model bench's block runs and carrier runs |
@@ -119,6 +119,7 @@ Wall time of one run in the CI run of commit d972e67, in which up to eight singl
 |---|---|
 | burst (235 us, truncation control with step pacers, KLU) on the extracted core | 69.9 minutes at ss_cold, 71.9 at ff_hot, 72.5 at tt at -48 dBm, 73.2 at fs_cold, 74.2 at tt at -45 dBm and 74.5 at sf_cold |
 | ocvs (12 us at 0.1 ns steps) | 653 to 757 s, as ngspice logs it |
+| recovery (10 us of carrier, then 20.6 ms of baseband at steps of at most 1 us) | about 9 CPU-minutes a run: 92 CPU-minutes for the ten runs at -20 and -30 dBm (`time` of `signoff sim` on commit ab7f68d, six at once beside other runs); CI runs the five at -20 dBm |
 | startup (20 ms) | 9 to 12 s |
 | noise, idle, servo, offset (one seed) | 1 to 4 s each |
 | model (block runs, detector staircase, -50 dBm symbol, packet transient) | 551 to 589 CPU-s a corner, as the bench prints for its runs (591 to 626 in `make model_plots` on commit 8bd3bad, five at once) |
