@@ -63,7 +63,7 @@ C {lab_pin.sym} 2420 730 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 2420 700 0 1 {name=l28 lab=vss}
 T {gate bias elements} 0 1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=M6 L=16 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {back to back with M7, well on vcm so every junction leaks toward it; l 16 because at ff_hot the control line sits at vcm and the element's own leakage sets the coupling's time constant} 40 1190 0 0 0.2 0.2 {}
+T {back to back with M7, well on vcm so every junction leaks toward it; l 16 because at ff_hot the control line sits near vcm and the element's own conduction sets the coupling's time constant} 40 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1220 0 1 {name=l29 lab=vcm}
 C {lab_pin.sym} -20 1250 0 0 {name=l30 lab=vctl}
 C {lab_pin.sym} 20 1280 0 1 {name=l31 lab=ep}
