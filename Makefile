@@ -9,7 +9,7 @@ BURST_RUN := build/signoff/lahra.sim.burst/spec/burst/tt_pin_dbm_-48.0
 
 LAYOUT := build/layout/lahra_detector.mag build/layout/lahra_fbbias.mag build/layout/lahra_bbamp.mag
 
-.PHONY: all netlists layout plot burst test unit signoff clean seeds seeds_startup seeds_burst strong recovery_medium recovery_burst crossings currents model_plots burst_plot
+.PHONY: all netlists layout plot burst test unit signoff clean seeds seeds_startup seeds_burst strong recovery recovery_burst crossings currents model_plots burst_plot
 all: burst
 
 netlists: $(NETLISTS)
@@ -87,9 +87,9 @@ strong: netlists layout
 	$(call record,strong-burst,signoff sim runs/lahra_long.toml burst --corner $(STRONG_CORNERS) -j 2 --at pin_dbm=-20 --out build/records/strong-burst)
 	$(call record_failed,doc/runs/strong-*.txt)
 
-recovery_medium: netlists layout
-	$(call record,recovery-medium,signoff sim runs/lahra_long.toml recovery --corner $(SPEC_CORNERS) -j 5 --at pin_dbm=-30 --out build/records/recovery-medium)
-	$(call record_failed,doc/runs/recovery-medium.txt)
+recovery: netlists layout
+	$(call record,recovery,signoff sim runs/lahra_long.toml recovery --corner $(SPEC_CORNERS) -j $(RECORD_JOBS) --out build/records/recovery)
+	$(call record_failed,doc/runs/recovery.txt)
 
 recovery_burst: netlists layout
 	$(call record,recovery-burst,signoff sim runs/lahra_long.toml recovery_burst --corner tt --at pin_dbm=-45 --out build/records/recovery-burst)

@@ -12,12 +12,12 @@ xamp inp inn vbias vcm start vout vfb vdd 0 lahra_bbamp
 xbias vout vbias vcm vfb start vdd 0 lahra_fbbias
 xdec vout vbias clk_lv data_lv vdd 0 lahra_decoder
 
-* probe: a copy of one bias element (w 0.42, l 16) with the control line's and vcm's voltages,
+* probe: a copy of one bias element (w 0.42, l 4) with the control line's and vcm's voltages,
 * diode-connected like its replica, so it carries the replica's current without loading the line
 ectl pctl 0 xamp.vctl 0 1
 ecm pcm 0 vcm 0 1
 vprobe pd pctl 0
-xprobe pd pctl pcm pcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16
+xprobe pd pctl pcm pcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
 
 * a second feedback bias with c_b held at the closed loop's level and the replica input set,
 * so the pump's two sides are read as the current into the holding source

@@ -82,14 +82,14 @@ foreach tread 2.02e-3 10.02e-3 20.02e-3
   meas tran cmpread find v(xdec.cmp) at=$tread
   meas tran gateread find v(gate) at=$tread
   let read_mv = ramp*1e3
-  let tcross = -1
   if cmpread > half
     echo "recovery: the comparator output is high when the ramp at $tread s starts"
   else
-    meas tran tcross when v(xdec.cmp)=$&half rise=1 from=$tread to=$&tend
-    if tcross < 0
+    meas tran cmpmax max v(xdec.cmp) from=$tread to=$&tend
+    if cmpmax < half
       echo "recovery: the comparator did not switch within the ramp at $tread s"
     else
+      meas tran tcross when v(xdec.cmp)=$&half rise=1 from=$tread to=$&tend
       meas tran vtrip find v(vin) at=tcross
       let read_mv = vtrip*1e3
     end

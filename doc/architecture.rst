@@ -138,7 +138,7 @@ The blocks were built to the changed plan with the departures below. They are th
 
 Detector. vg is the gate-source voltage of a diode-connected nfet_01v8_lvt (W 1 um, L 4 um) fed about 0.8 nA from the reference. The follower that drives vdet is a stack of eleven natives in series, each of a chain device's size, over a sink of five copies of the vg diode (about 4 nA). A chain device is four natives in parallel, so it rests at the follower's current density times 44, which sets R0 near 200 kOhm. Each coupled gate has a 151 fF cap_mim_m3_1 to its anode and a bias element to vg made of an nfet_01v8_lvt and a pfet_01v8_lvt (L 0.5 um) in series, whose gates sit on two control lines (ctln, ctlp) from replicas that pass about 70 to 100 pA at tt, so each element passes a few pA. The start switch closes on the element's middle node, which stays near vg. The coupling capacitors to rfin are 200 fF, the stage holds 50 fF to vss, and 100 fF at rfin centres the match at ff_hot. The bottom plate of the last gate capacitor of the negative chain sits on the gate, off the output.
 
-Amplifier. The pair is pfet_01v8_lvt W 40 um, L 1 um (two fingers), with its well on vcm, and the mirror nfet_01v8_lvt W 40 um and W 35 um at L 0.5 um, for 22 to 23 dB of gain (about 16 dB at fs_cold) and an output time constant under 1.3 us. The tail is eleven reference units (about 140 nA at tt). Cs is 3.6 pF a side as two 30 by 30 um units, with the bottom plate on the detector's output, so that only the top plate loads the gate. The gate bias elements are back-to-back pfet_01v8_lvt (W 0.42 um, L 16 um) in an n-well on vcm with their gates on a control line from a replica. At ff_hot that line sits near vcm, where the elements' own conduction sets the coupling's time constant: about 11 ms with L 16, read from the gate offset's decay in the ff_hot recovery run, against about 2 ms with L 4. The start switches are W 0.42 um, L 4 um. Two diode-connected nfet_01v8_lvt (W 16 um, L 0.5 um) across inp and inn, one each way, hold a strong pulse's differential to about 0.4 V, so no pair gate is driven past a junction or a switch and the coupling capacitors keep their charge (doc/failure-strong-pulse-recovery.rst). The skewed replica's NMOS is a sixteenth of the comparator's, with a limiter of L 8 um, so the servo parks vout 38 to 66 mV above the comparator's trip.
+Amplifier. The pair is pfet_01v8_lvt W 40 um, L 1 um (two fingers), with its well on vcm, and the mirror nfet_01v8_lvt W 40 um and W 35 um at L 0.5 um, for 22 to 23 dB of gain (about 16 dB at fs_cold) and an output time constant under 1.3 us. The tail is eleven reference units (about 140 nA at tt). Cs is 3.6 pF a side as two 30 by 30 um units, with the bottom plate on the detector's output, so that only the top plate loads the gate. The gate bias elements are back-to-back pfet_01v8_lvt (W 0.42 um, L 4 um) in an n-well on vcm with their gates on a control line from a replica. The skewed replica's NMOS is a sixteenth of the comparator's, with a limiter of L 8 um, so the servo parks vout 38 to 66 mV above the comparator's trip.
 
 Bias. The tail replica is 4.5 reference units at a quarter unit's current, so its output node tr sits about n Vt ln 18 below vdd at every corner, and vcm is taken from a diode-connected pair replica at the pair's current density under it. The charge pump's strong side passes 3.8 nA at tt (0.6 nA at sf_cold) through two switches in series. An off copy of these switches at twice their width joins its leakage to the weak side, so that the strong switch's leakage at ff_hot no longer charges C_B. Both sides get a boost of four to eight times while start is high. C_B is 27 units of 1.8 pF (48.6 pF). The start timer charges 2.6 pF from a fraction of a nA, so start falls 1.3 to 3.3 ms after the supply ramp.
 

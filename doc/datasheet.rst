@@ -97,16 +97,17 @@ The decision window is 17 to 35 us after a pulse starts.
 Strong signals
 --------------
 
-A strong carrier does not desensitise the receiver. Two diode-connected devices across the amplifier's inputs hold the detector's differential output to about 0.4 V, so the coupling capacitors keep their charge and the servo's C_B moves by a few mV instead of winding to the rail (doc/failure-strong-pulse-recovery.rst). The recovery bench reads the threshold at the amplifier input 2, 10 and 20 ms after a 10 us carrier pulse began (extracted core, `signoff sim signoff/lahra.toml recovery` on commit ab7f68d):
+A strong carrier desensitises the receiver. After one 10 us carrier pulse at -20 dBm the comparator does not switch within a 20 mV ramp at the amplifier input read 2, 10 or 20 ms after the pulse began, at any corner, so the receiver is deaf for at least 20 ms, the longest any bench has read, and a -45 dBm burst in that time is lost. A pulse of -30 dBm leaves tt, ss_cold and sf_cold within their threshold window, but at ff_hot the comparator is held high from 10 ms on, and at fs_cold the threshold is 16.0 mV at 2 ms and still 8.5 mV at 20 ms. The recovery bench gives, from `make recovery` on the extracted core (doc/runs/recovery.txt):
 
 =================================================  ============  =============  =============  =============  =============  =============  =========
 figure                                             limit         tt             ss_cold        ff_hot         sf_cold        fs_cold        mark
 =================================================  ============  =============  =============  =============  =============  =============  =========
-threshold after a -20 dBm pulse, mV                1.1 to 8      3.75 to 3.78   5.50 to 5.52   2.95 to 3.27   4.79 to 4.81   6.40 to 6.58   extracted
-threshold after a -30 dBm pulse, mV                1.1 to 8      3.74 to 3.78   5.53 to 5.54   2.97 to 3.29   4.79 to 4.80   6.37 to 6.54   extracted
+threshold 2 / 10 / 20 ms after -20 dBm, mV         1.1 to 8      over 20        over 20        over 20        over 20        over 20        extracted
+threshold 2 / 10 / 20 ms after -30 dBm, mV         1.1 to 8      5.2 / 4.3 /    5.6 / 5.5 /    5.3 / high /   4.8 / 4.7 /    16.0 / 12.0 /  extracted
+                                                                 3.4            5.5            high           4.7            8.5
 =================================================  ============  =============  =============  =============  =============  =============  =========
 
-Each read lies within 0.2 mV of the corner's settled threshold. No bench reads the threshold earlier than 2 ms after a strong pulse. The -30 dBm figures are recorded outside CI (doc/runs/recovery-medium.txt).
+"over 20" means that the comparator did not switch within the ramp, and "high" that its output was already high when the ramp began. The strong pulse drives the pair's gates past devices that conduct, the coupling capacitors lose charge, and the servo winds C_B toward the rail while vout is held off (doc/failure-strong-pulse-recovery.rst). These rows stand in signoff/pending.
 
 Error model
 -----------

@@ -282,9 +282,9 @@ Found after landing
      - covered by, state
    * - L-1
      - serious
-     - A -20 dBm pulse pushed the pair's gates past conducting devices, and the servo wound C_B to the rail: deaf over 20 ms.
-     - Input clamp, long switches and elements.
-     - recovery rows, met at every corner.
+     - A -20 dBm pulse pushed the pair's gates past conducting devices, the servo wound C_B to the rail: deaf over 20 ms.
+     - Open: an input clamp met the rows but slowed the sf_cold burst.
+     - recovery rows, listed misses.
 
 Changes after review
 --------------------

@@ -49,7 +49,7 @@ Every device keeps the finger count and finger width of its schematic, because t
 Amplifier
 ---------
 
-lahra_bbamp has an nmos row with the mirror and the input clamp, a pmos row with the tail, the gate bias elements, the pair and the start switches, and the four input capacitors above. The clamp's gates and diffusions reach inp and inn on the tracks nearest the nmos row, so their drops cross no pmos drop. The matched structures are drawn as follows.
+lahra_bbamp has an nmos row with the mirror and a pmos row with the tail, the gate bias elements and the pair, and the four input capacitors above. The matched structures are drawn as follows.
 
 - The input pair is a common-centroid row of four 40 um fingers in the order M1, M2, M2, M1, in one n-well on vcm, with the tail on one track below it. gp and gn rise to the capacitor channel beside the pair, so that neither runs to the spine at the left edge.
 - The mirror is drawn in the same order, M3, M4, M4, M3.
@@ -66,9 +66,9 @@ check                       lahra_detector      lahra_fbbias        lahra_bbamp
 Magic DRC, full rules       no violation        no violation        no violation
 KLayout DRC (sky130A_mr)    no violation        no violation        no violation
 LVS (netgen)                match               match               match
-size                        168.8 x 90.8 um     251.8 x 288.4 um    280.7 x 141.0 um
-area                        15,327 um2          72,608 um2          39,583 um2
-extracted wiring            964 fF              3,187 fF            1,068 fF
+size                        168.8 x 90.8 um     251.8 x 288.4 um    212.1 x 134.4 um
+area                        15,327 um2          72,608 um2          28,510 um2
+extracted wiring            964 fF              3,187 fF            906 fF
 ==========================  ==================  ==================  ==================
 
 Each block has one row on a bench that holds it alone. The benches take vbias (and for the amplifier vcm) from copies of the reference and of the vcm replica in lahra_fbbias, made of kit devices in the deck, so that the bias follows the corners as in the receiver.
@@ -90,14 +90,14 @@ R0, extracted (kOhm)        200.5    294.2    150.6    268.9    209.9
 R0, schematic (kOhm)        200.6    294.3    151.2    269.0    210.0
 start, extracted (ms)       2.38     3.76     1.40     3.07     2.18
 start, schematic (ms)       2.22     3.26     1.33     2.66     2.03
-noise, extracted (uV)       107.5    116.9    100.5    122.6    108.2
-noise, schematic (uV)       103.8    112.8    97.4     117.3    105.9
-gain at 1 kHz, extr. (dB)   22.4     21.9     22.3     22.2     20.3
+noise, extracted (uV)       120.0    127.9    119.6    138.5    115.6
+noise, schematic (uV)       115.1    122.7    115.7    132.6    111.3
+gain at 1 kHz, extr. (dB)   25.9     25.6     25.6     25.6     24.8
 Cin at rfin, extr. (fF)     282      300      266      280      284
 Cin at rfin, sch. (fF)      136      152      121      132      139
 ==========================  =======  =======  =======  =======  =======
 
-R0 at ff_hot meets the lower bound by 0.4%, and the start line at ss_cold meets its upper bound by 6%. Magic extracts 218 fF on gp and 212 fF on gn, against the 50 fF estimated. Of the 218 fF on gp, 160 fF lies between the plates of the input capacitors, in parallel with them, and 21 fF goes to vss. Against the schematic without wire loads the amplifier loses 0.2 to 0.3 dB of gain and its noise rises by 3 to 4%. The lahra_bbamp column and the amplifier's rows come from `signoff run signoff/lahra_bbamp.toml` and `signoff sim signoff/lahra_bbamp.toml amplifier_block` on commit ab7f68d; the other blocks' figures are unchanged from their earlier runs.
+R0 at ff_hot meets the lower bound by 0.4%, and the start line at ss_cold meets its upper bound by 6%. Magic extracts 218 fF on gp and 213 fF on gn, against the 50 fF estimated. Of the 218 fF on gp, 135 fF lies between the plates of the input capacitors, in parallel with them, and 41 fF goes to vss. Against the schematic without wire loads the amplifier loses 0.5 dB of gain and its noise rises by 4%.
 
 The planted layout faults and the rows that catch them:
 
@@ -106,7 +106,7 @@ patch                                  caught by        figure under the fault
 =====================================  ===============  =============================================
 tests/faults/chain_length_short.patch  r0_chain         R0 of 5.2 to 6.2 kOhm
 tests/faults/kick_cap_far.patch        start_window     4.53 ms at ss_cold
-tests/faults/input_cap_short.patch     amp_noise        152 to 214 uV
+tests/faults/input_cap_short.patch     amp_noise        240 to 463 uV
 =====================================  ===============  =============================================
 
 Detector input capacitance

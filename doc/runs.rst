@@ -9,8 +9,8 @@ target           record                   runs
 seeds            seeds-startup.txt        start-up over 10 mismatch seeds at tt
 seeds            seeds-burst.txt          the -48 dBm burst over 10 mismatch seeds at tt
 strong           strong-burst.txt         the -20 dBm burst at tt and at sf_cold, whose detector falls slowest
-recovery_medium  recovery-medium.txt      the recovery rows after a -30 dBm pulse at the five corners
-recovery_burst   recovery-burst.txt       a -45 dBm 0110 burst 2 ms after a -20 dBm 0110 burst began, at tt
+recovery         recovery.txt             the recovery rows after a -20 and a -30 dBm pulse at the five corners
+recovery_burst   recovery-burst.txt       a -45 dBm 0110 burst 2 ms after a -20 dBm 0110 burst began, at tt (not run yet)
 crossings        crossings-detector.txt   the detector's zero-bias resistance bench at the crossings
 crossings        crossings-amplifier.txt  the amplifier bench at the crossings
 crossings        crossings-servo.txt      the servo bench at the crossings
@@ -19,15 +19,15 @@ currents         currents.txt             the servo's pump currents and the gate
 model_plots      model.txt                the model bench at the five corners, and the datasheet's model plots from its runs
 ===============  =======================  ==================================================================================
 
-The crossings are the corners of runs/lahra_crossings.toml, which adds ten corners to the five of the specification: ff at 0.55 V and 70 C, ss at 0.65 V and 0 C, ss and ff with the opposite resistor and capacitor corner, sf and fs with the high and with the low resistor and capacitor corner, and sf and fs at 0.55 V and 70 C. Every record comes from the extracted detector, amplifier and feedback bias, with the decoder and level shifters as schematics. A mismatch record gives each figure's range and sigma over its seeds. The crossings and start-up seed records were run on commit a3936cc, whose circuit and layout are those of the CI run of commit 98a2d47, before the amplifier's input clamp and longer bias elements (doc/failure-strong-pulse-recovery.rst). The currents record was run on commit 457ed38.
+The crossings are the corners of runs/lahra_crossings.toml, which adds ten corners to the five of the specification: ff at 0.55 V and 70 C, ss at 0.65 V and 0 C, ss and ff with the opposite resistor and capacitor corner, sf and fs with the high and with the low resistor and capacitor corner, and sf and fs at 0.55 V and 70 C. Every record comes from the extracted detector, amplifier and feedback bias, with the decoder and level shifters as schematics. A mismatch record gives each figure's range and sigma over its seeds. The crossings, currents and start-up seed records were run on commit a3936cc, whose circuit and layout are those of the CI run of commit 98a2d47.
 
-The currents bench (benches/currents.sp, configured in runs/lahra_currents.toml) takes seconds a corner. It closes the receiver's bias loop with the inputs at rest, reads the gate bias elements' current on a copy of one element held at the control line's and vcm's voltages, then holds C_B of a second feedback bias at the closed loop's level and reads the charge pump's current into it with the replica input 50 mV below and 50 mV above the closed loop's vout: the weak side below, the strong side above. Its record at the five corners (extracted amplifier and feedback bias, decoder schematic) gives the strong side as 3.77 nA at tt, 1.10 at ss_cold, 5.86 at ff_hot, 0.54 at sf_cold and 4.31 at fs_cold, the weak side as 12.6, 4.2, 56.0, 6.8 and 19.7 pA, and the gate bias elements' current as 5.2 pA, 36 fA, 13.0 pA, 11 fA and 6.4 pA.
+The currents bench (benches/currents.sp, configured in runs/lahra_currents.toml) takes seconds a corner. It closes the receiver's bias loop with the inputs at rest, reads the gate bias elements' current on a copy of one element held at the control line's and vcm's voltages, then holds C_B of a second feedback bias at the closed loop's level and reads the charge pump's current into it with the replica input 50 mV below and 50 mV above the closed loop's vout: the weak side below, the strong side above. Its record at the five corners (extracted amplifier and feedback bias, decoder schematic) gives the strong side as 3.77 nA at tt, 1.10 at ss_cold, 5.86 at ff_hot, 0.54 at sf_cold and 4.31 at fs_cold, the weak side as 12.6, 4.2, 56.0, 6.8 and 19.7 pA, and the gate bias elements' current as 5.3 pA, 0.11 pA, 13.1 pA, 17 fA and 6.5 pA.
 
 Start-up over the ten mismatch seeds settles in 6.40, 12.00, 4.01, 4.69, 8.29, 7.11, 5.03, 5.56, 5.35 and 9.65 ms (samples 1 to 10), against 8.22 ms without mismatch, so sample 2 misses the startup row's 10 ms and sample 10 meets it by 0.35 ms. A copy of sample 2's deck, run with the waveforms written, shows why: the strong side stops near 3 ms with vout 7 mV below the level it settles to, and vout climbs back on the weak side alone at 0.45 mV/ms, which is still 0.3 mV/ms at 20 ms. This is the overshoot of doc/failure-startup-overshoot.rst, made larger by the replica's mismatch.
 
 The -20 dBm burst was run on commit b7c746d, with the present burst bench (truncation control with step pacers in the pulses, doc/failure-burst-run-time.rst), through runs/lahra_long.toml, which doubles every time-out outside CI. It decodes all four symbols with no stray clock edge at tt and at sf_cold. The detector's peak differential output is 1236 mV at tt and 1341 mV at sf_cold, the data decision falls 23.31 to 23.91 us after a pulse starts at tt and 25.50 to 26.36 us at sf_cold, the widest zero pulse is 10.83 and 10.36 us, and the shortest hold is 8.87 and 10.29 us. The two runs took 109 and 110 minutes of wall time. They ran at low priority beside a CI run, which held all eight cores for their first part, so these times are not CPU times.
 
-The recovery rows after a -30 dBm pulse were recorded by `make recovery_medium` on commit ab7f68d (doc/runs/recovery-medium.txt), with the five corners at once. The record's -20 dBm rows are judged there at -30 dBm as well, because `--at` sets the level for every row of the bench. The largest of the reads at 2, 10 and 20 ms is 3.78 mV at tt, 5.54 at ss_cold, 3.29 at ff_hot, 4.80 at sf_cold and 6.54 at fs_cold, and the smallest 2.97 mV at ff_hot, so every read lies within 0.2 mV of its corner's settled threshold. The same figures came from the runs described in doc/failure-strong-pulse-recovery.rst.
+The recovery record was made by `make recovery RECORD_JOBS=10` on the circuit of commit 5aaef20, with the ten runs at once on the eight cores (doc/runs/recovery.txt). It runs the recovery bench (benches/recovery.sp) at -20 and -30 dBm through runs/lahra_long.toml, and its exit status is 1 because rows are missed. After a -20 dBm pulse the comparator does not switch within the 20 mV ramp at any of the three reads at any corner, and C_B rises by 354 mV at tt, 146 at ss_cold, 557 at ff_hot, 215 at sf_cold and 99 at fs_cold. After a -30 dBm pulse the reads at 2, 10 and 20 ms are 5.18, 4.30 and 3.36 mV at tt, 5.57, 5.50 and 5.48 at ss_cold, 4.83, 4.72 and 4.72 at sf_cold and 16.00, 12.01 and 8.52 at fs_cold, and at ff_hot 5.26 mV at 2 ms with the comparator already high at 10 and 20 ms. The low rows are met in the -20 dBm runs because a read that never switches lies above the ramp's 20 mV.
 
 The -48 dBm seeds were run on commit b90e643, whose circuit, layout and burst bench are those of the CI run of commit b7c746d (truncation control with step pacers in the pulses), through runs/lahra_long.toml, with `make seeds_burst RECORD_JOBS=11` so that the run without mismatch and the ten samples ran at once on the eight cores. Every one of the eleven runs decodes all four symbols with no stray clock edge, and `signoff sim` exits 0. Over the ten samples, with the run without mismatch in its own column, from doc/runs/seeds-burst.txt:
 

@@ -77,22 +77,20 @@ array set size {
   am_M3  {nfet_01v8_lvt 20 0.5 1}
   am_M4  {nfet_01v8_lvt 17.5 0.5 1}
   am_M5  {pfet_01v8_lvt 22 2 4}
-  am_M6  {pfet_01v8_lvt 0.42 16 1}
-  am_M7  {pfet_01v8_lvt 0.42 16 1}
-  am_M8  {pfet_01v8_lvt 0.42 16 1}
-  am_M9  {pfet_01v8_lvt 0.42 16 1}
-  am_M10 {nfet_01v8_lvt 0.42 4 1}
-  am_M11 {pfet_01v8_lvt 0.42 4 1}
-  am_M12 {nfet_01v8_lvt 0.42 4 1}
-  am_M13 {pfet_01v8_lvt 0.42 4 1}
+  am_M6  {pfet_01v8_lvt 0.42 4 1}
+  am_M7  {pfet_01v8_lvt 0.42 4 1}
+  am_M8  {pfet_01v8_lvt 0.42 4 1}
+  am_M9  {pfet_01v8_lvt 0.42 4 1}
+  am_M10 {nfet_01v8_lvt 1 0.5 1}
+  am_M11 {pfet_01v8_lvt 1 0.5 1}
+  am_M12 {nfet_01v8_lvt 1 0.5 1}
+  am_M13 {pfet_01v8_lvt 1 0.5 1}
   am_M14 {pfet_01v8_lvt 0.42 1 1}
   am_M15 {nfet_01v8_lvt 0.42 1 1}
   am_M16 {pfet_01v8_lvt 0.42 20 1}
   am_M17 {nfet_01v8_lvt 4 1 1}
   am_M18 {nfet_01v8_lvt 0.42 4 1}
-  am_M19 {pfet_01v8_lvt 0.42 16 1}
-  am_M20 {nfet_01v8_lvt 8 0.5 2}
-  am_M21 {nfet_01v8_lvt 8 0.5 2}
+  am_M19 {pfet_01v8_lvt 0.42 4 1}
   am_cin {30 30}
   fb_res   {942 24}
   fb_cb    {30 30}
@@ -759,8 +757,8 @@ proc place_next {name kind x gap y flip g a b body sdchan gchan} {
 proc bbamp {} {
   new_cell lahra_bbamp
 
-  channel a -21.5 -1 {vfb vout vss ec vctl startb inp inn}
-  channel b 21.5 1 {inp inn start {vfb} ec tail vout vcm ep en gp gn startb vctl vdd vss}
+  channel a -21.5 -1 {vfb vout vss ec vctl startb}
+  channel b 21.5 1 {start {vfb} ec tail vout vcm ep en gp gn startb vctl vdd vss}
   channel c 74.94 1 {vbias vctl startb start gp gn inp inn}
 
   # nmos row: the mirror interleaved as ABBA under the pair
@@ -773,8 +771,6 @@ proc bbamp {} {
     M4A  am_M4  0.6 vfb  vout vss  vss
     M4B  am_M4  0.6 vfb  vout vss  vss
     M3B  am_M3  0.6 vfb  vfb  vss  vss
-    M20  am_M20 4.0 inp  inp  inn  vss
-    M21  am_M21 0.6 inn  inn  inp  vss
   } {
     set x [place_next $name $kind $x $gap 0 0 $g $a $b $body a b]
   }
@@ -827,8 +823,6 @@ proc bbamp {} {
     vctl   {a b c}
     startb {a b c}
     start  {b c}
-    inp    {a b c}
-    inn    {a b c}
   }
 
   global reach

@@ -62,50 +62,50 @@ C {lab_pin.sym} 2380 700 0 0 {name=l26 lab=vfb}
 C {lab_pin.sym} 2420 730 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 2420 700 0 1 {name=l28 lab=vss}
 T {gate bias elements} 0 1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=M6 L=16 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {back to back with M7, well on vcm so every junction leaks toward it; l 16 because at ff_hot the control line sits near vcm and the element's own conduction sets the coupling's time constant} 40 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=M6 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {back to back with M7, well on vcm so every junction leaks toward it} 40 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1220 0 1 {name=l29 lab=vcm}
 C {lab_pin.sym} -20 1250 0 0 {name=l30 lab=vctl}
 C {lab_pin.sym} 20 1280 0 1 {name=l31 lab=ep}
 C {lab_pin.sym} 20 1250 0 1 {name=l32 lab=vcm}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1250 0 0 {name=M7 L=16 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1250 0 0 {name=M7 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {as M6} 640 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1220 0 1 {name=l33 lab=ep}
 C {lab_pin.sym} 580 1250 0 0 {name=l34 lab=vctl}
 C {lab_pin.sym} 620 1280 0 1 {name=l35 lab=gp}
 C {lab_pin.sym} 620 1250 0 1 {name=l36 lab=vcm}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1250 0 0 {name=M8 L=16 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1250 0 0 {name=M8 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {as M6} 1240 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1220 0 1 {name=l37 lab=vcm}
 C {lab_pin.sym} 1180 1250 0 0 {name=l38 lab=vctl}
 C {lab_pin.sym} 1220 1280 0 1 {name=l39 lab=en}
 C {lab_pin.sym} 1220 1250 0 1 {name=l40 lab=vcm}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1250 0 0 {name=M9 L=16 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1250 0 0 {name=M9 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {as M6} 1840 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1220 0 1 {name=l41 lab=en}
 C {lab_pin.sym} 1780 1250 0 0 {name=l42 lab=vctl}
 C {lab_pin.sym} 1820 1280 0 1 {name=l43 lab=gn}
 C {lab_pin.sym} 1820 1250 0 1 {name=l44 lab=vcm}
 T {start switches} 0 1650 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=M10 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {drives a low vcm; long and narrow, because a gate swung past vcm leaks through it once start is low} 40 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {drives a low vcm} 40 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1770 0 1 {name=l45 lab=gp}
 C {lab_pin.sym} -20 1800 0 0 {name=l46 lab=start}
 C {lab_pin.sym} 20 1830 0 1 {name=l47 lab=vcm}
 C {lab_pin.sym} 20 1800 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=M11 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {drives a high vcm, well on vcm; as narrow as M10 against leakage at ff_hot} 640 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {drives a high vcm, well on vcm} 640 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1770 0 1 {name=l49 lab=vcm}
 C {lab_pin.sym} 580 1800 0 0 {name=l50 lab=startb}
 C {lab_pin.sym} 620 1830 0 1 {name=l51 lab=gp}
 C {lab_pin.sym} 620 1800 0 1 {name=l52 lab=vcm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1800 0 0 {name=M12 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1800 0 0 {name=M12 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {as M10} 1240 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1770 0 1 {name=l53 lab=gn}
 C {lab_pin.sym} 1180 1800 0 0 {name=l54 lab=start}
 C {lab_pin.sym} 1220 1830 0 1 {name=l55 lab=vcm}
 C {lab_pin.sym} 1220 1800 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1800 0 0 {name=M13 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1800 0 0 {name=M13 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {as M11} 1840 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1770 0 1 {name=l57 lab=vcm}
 C {lab_pin.sym} 1780 1800 0 0 {name=l58 lab=startb}
@@ -142,22 +142,9 @@ C {lab_pin.sym} 1220 2220 0 1 {name=l77 lab=vctl}
 C {lab_pin.sym} 1180 2250 0 0 {name=l78 lab=ec}
 C {lab_pin.sym} 1220 2280 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1220 2250 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 2250 0 0 {name=M19 L=16 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 2250 0 0 {name=M19 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {replica of one element device} 1840 2190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 2220 0 1 {name=l81 lab=vcm}
 C {lab_pin.sym} 1780 2250 0 0 {name=l82 lab=vctl}
 C {lab_pin.sym} 1820 2280 0 1 {name=l83 lab=vctl}
 C {lab_pin.sym} 1820 2250 0 1 {name=l84 lab=vcm}
-T {input clamp} 0 2650 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=M20 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {holds inp - inn to about 0.4 v, so a strong pulse drives neither gate far past vcm and little charge leaves cs; over 0.5 gohm near zero, so the detector sees no load} 40 2740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2770 0 1 {name=l85 lab=inp}
-C {lab_pin.sym} -20 2800 0 0 {name=l86 lab=inp}
-C {lab_pin.sym} 20 2830 0 1 {name=l87 lab=inn}
-C {lab_pin.sym} 20 2800 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2800 0 0 {name=M21 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {as M20, the other way} 640 2740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 2770 0 1 {name=l89 lab=inn}
-C {lab_pin.sym} 580 2800 0 0 {name=l90 lab=inn}
-C {lab_pin.sym} 620 2830 0 1 {name=l91 lab=inp}
-C {lab_pin.sym} 620 2800 0 1 {name=l92 lab=vss}

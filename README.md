@@ -37,9 +37,10 @@ Every transistor figure below comes from the CI run of commit e032140 (`.ci/run`
 | burst_tt, symbols at -48 dBm | 4 | 4 | | | | | met |
 | burst, symbols at -45 dBm | 4 | 4 | 4 | 4 | 4 | 4 | met |
 | burst_clean, stray clock edges at -45 dBm | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| recovery after one -20 dBm pulse, threshold read at 2, 10 and 20 ms, mV (project, outside CI) | 1.1 to 8 | over 20 | over 20 | over 20 | over 20 | over 20 | pending after three attempts: deaf for at least 20 ms (`make recovery`, doc/failure-strong-pulse-recovery.rst) |
 | ocvs, mV/nW at -60 dBm | >= 0.7 | 0.821 | 0.646 | 0.645 | 1.221 | 0.878 | pending after three attempts (doc/failure-ocvs-detuning.rst) |
 | noise, uV rms | <= 200 | 143.4 | 154.6 | 138.9 | 162.6 | 137.7 | met, 37 uV margin |
-| offset, mean + 3 sigma over 30 seeds, mV | within 8 | 7.38 | | | | | met, 0.62 mV margin |
+| offset, mean + 3 sigma over 30 seeds, mV | within 8 | 7.37 | 12.76 | 7.16 | 10.22 | 13.99 | pending at ss_cold, sf_cold and fs_cold; met at tt by 0.63 mV (`signoff sim` on commit 5aaef20, since the locked row judges every corner) |
 | offset_minimum (project), mV | >= 1.1 | 2.62 | | | | | met |
 | offset_corners (project), no mismatch, mV | 1.1 to 8 | 3.69 | 5.40 | 3.10 | 4.67 | 6.36 | met |
 | startup, ms | <= 10 | 8.22 | 5.79 | 6.76 | 5.00 | 7.09 | met, 1.78 ms (18 %) margin at tt (doc/failure-startup-overshoot.rst) |
@@ -47,7 +48,7 @@ Every transistor figure below comes from the CI run of commit e032140 (`.ci/run`
 | idle_power, nW | <= 150 | 123.7 | | | | | met |
 | idle_power_stretch, nW | <= 80 | 123.7 | | | | | missed (stretch) |
 | idle_power_corners (project), nW | <= 200 | 123.7 | 87.3 | 198.4 | 75.3 | 112.8 | met, 1.6 nW (0.8 %) margin at ff_hot |
-| sensitivity, dBm at BER 1e-3 (model) | <= -48 | -52.57 | -50.16 | -49.37 | -53.56 | -50.26 | met, 1.37 dB margin at ff_hot |
+| sensitivity, dBm at BER 1e-3 (model) | <= -48 | -52.57 | -50.16 | -49.37 | -53.56 | -50.26 | met, 1.37 dB margin at ff_hot, for the threshold without mismatch; the locked row now asks for the threshold at mean + 3 sigma, which the model bench does not take yet (pending) |
 | sensitivity_stretch, dBm (model) | <= -52 | -52.57 | -50.16 | -49.37 | -53.56 | -50.26 | met at tt and sf_cold only (stretch) |
 | model_agreement, peak error for a -50 dBm symbol, % | <= 15 | 2.0 | 4.6 | 7.7 | 2.3 | 6.0 | met |
 | logic_bench, failures (RTL, Icarus) | 0 | 0 | | | | | met |
@@ -90,7 +91,7 @@ The project needs, on the PATH: xschem, Magic, ngspice, Icarus Verilog (iverilog
 | `make plot` | doc/layout.png from the drawn blocks' GDS |
 | `make model_plots` | the model bench at the five corners, recorded in doc/runs/model.txt, and doc/ber.png, doc/ocvs.png and doc/envelope.png from its runs |
 | `make burst_plot BURST_RECORD=... BURST_TITLE=...` | doc/burst.png from a burst run's burst.dat |
-| `make seeds`, `make strong`, `make recovery_medium`, `make recovery_burst`, `make crossings`, `make currents` | runs outside CI, recorded under doc/runs/ (doc/runs.rst): start-up and the -48 dBm burst over 10 seeds, the -20 dBm burst, the recovery rows after a -30 dBm pulse at the five corners, a -45 dBm burst 2 ms after a -20 dBm burst at tt, and each block's shortest bench at the crossings of the specification's ranges, which are too long for CI, and the servo's pump currents and the gate bias elements' current at the five corners |
+| `make seeds`, `make strong`, `make recovery`, `make recovery_burst`, `make crossings`, `make currents` | runs outside CI, recorded under doc/runs/ (doc/runs.rst): start-up and the -48 dBm burst over 10 seeds, the -20 dBm burst, the recovery rows after a -20 and a -30 dBm pulse at the five corners, a -45 dBm burst 2 ms after a -20 dBm burst at tt, and each block's shortest bench at the crossings of the specification's ranges, which are too long for CI, and the servo's pump currents and the gate bias elements' current at the five corners |
 | `signoff sim signoff/lahra.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
 `.ci/run` installs what the tests import and calls `make test`.
@@ -102,7 +103,7 @@ The project needs, on the PATH: xschem, Magic, ngspice, Icarus Verilog (iverilog
 | xschem/ | one schematic a block, with the reason for each size beside the device, and the block symbols |
 | benches/ | ngspice decks of the specification's benches, the off-chip match, and the burst measurement script |
 | layout/ | the Magic script that draws the analog core, and its plot script |
-| runs/ | configurations used only by runs outside CI: the crossing corners (`make crossings`), the currents bench (`make currents`), and the long records with doubled time-outs (`make seeds_burst`, `make strong`, `make recovery_medium`, `make recovery_burst`) |
+| runs/ | configurations used only by runs outside CI: the crossing corners (`make crossings`), the currents bench (`make currents`), and the long records with doubled time-outs (`make seeds_burst`, `make strong`, `make recovery`, `make recovery_burst`) |
 | signoff/ | the configurations, the locked limits copied unchanged, and the pending list |
 | doc/ | the datasheet and its plots, the architecture, the design review table, the layout, the match tuning, the recorded runs, and one note for each design failure met |
 | model/ | the Python model of errors and noise (model/receiver.py), its fitting code, and the model bench's block runs and carrier runs |
@@ -119,7 +120,7 @@ Wall time of one run in the CI run of commit d972e67, in which up to eight singl
 |---|---|
 | burst (235 us, truncation control with step pacers, KLU) on the extracted core | 69.9 minutes at ss_cold, 71.9 at ff_hot, 72.5 at tt at -48 dBm, 73.2 at fs_cold, 74.2 at tt at -45 dBm and 74.5 at sf_cold |
 | ocvs (12 us at 0.1 ns steps) | 653 to 757 s, as ngspice logs it |
-| recovery (10 us of carrier, then 20.6 ms of baseband at steps of at most 1 us) | about 9 CPU-minutes a run: 92 CPU-minutes for the ten runs at -20 and -30 dBm (`time` of `signoff sim` on commit ab7f68d, six at once beside other runs); CI runs the five at -20 dBm |
+| recovery (10 us of carrier, then 20.6 ms of baseband at steps of at most 1 us), outside CI | about 9 CPU-minutes a run: 92 CPU-minutes for ten runs at -20 and -30 dBm (`time` of `signoff sim`, six at once beside other runs) |
 | startup (20 ms) | 9 to 12 s |
 | noise, idle, servo, offset (one seed) | 1 to 4 s each |
 | model (block runs, detector staircase, -50 dBm symbol, packet transient) | 551 to 589 CPU-s a corner, as the bench prints for its runs (591 to 626 in `make model_plots` on commit 8bd3bad, five at once) |
