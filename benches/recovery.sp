@@ -52,7 +52,7 @@ bin vin 0 v = v(inp) - v(op) - v(inn) + v(on)
 
 .control
 set num_threads=1
-save vdd det gate vin vout xdec.cmp xbias.vcb xdet.vg
+save vdd det gate vin xdec.cmp xbias.vcb xdet.vg
 tran 1u 20.6m
 
 let vg_start = -1

@@ -38,7 +38,6 @@ cpace1 pace1 0 1p
 bpace2 pace2 0 v = {pace}*v(on)*pacewave(time*1e9 + 2/6 - floor(time*1e9 + 2/6))
 cpace2 pace2 0 1p
 
-.csparam vlog = {vlogic}
 .option klu
 
 .control
