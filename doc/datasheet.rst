@@ -66,7 +66,7 @@ four-symbol burst at -48 dBm, symbols            4             4                
 OCVS at -60 dBm through the match, mV/nW         >= 0.7        0.821   0.646    0.645   1.221    0.878    extracted
 noise at the amplifier input, uV rms             <= 200        143.4   154.6    138.9   162.6    137.7    extracted
 threshold at the amplifier input, mV             1.1 to 8      3.69    5.40     3.10    4.67     6.36     extracted
-offset, mean + 3 sigma over 30 seeds, mV         within 8      7.38                                       extracted
+offset, mean + 3 sigma over 30 seeds, mV         within 8      7.37    12.76    7.16    10.22    13.99    extracted
 smallest threshold over the 30 seeds, mV         >= 1.1        2.62                                       extracted
 start-up after a supply ramp, ms                 <= 10         8.22    5.79     6.76    5.00     7.09     extracted
 servo phase margin, degrees                      >= 45         80.2    88.4     90.3    83.8     90.5     extracted
@@ -75,7 +75,7 @@ peak output for a -50 dBm symbol, model error %  <= 15         2.0     4.6      
 correlator bench failures                        0             0                                          RTL
 ===============================================  ============  ======  =======  ======  =======  =======  =========
 
-OCVS misses its limit at ss_cold and ff_hot after three recorded attempts (doc/failure-ocvs-detuning.rst). The worst sensitivity, -49.37 dBm at ff_hot, meets its limit by 1.37 dB, and the stretch goal of -52 dBm is met at tt and sf_cold only. Idle power at ff_hot meets the project's 200 nW bound by 1.6 nW. Start-up meets its limit at tt by 1.78 ms, and one of ten mismatch seeds at tt takes 12.0 ms (doc/runs/seeds-startup.txt).
+OCVS misses its limit at ss_cold and ff_hot after three recorded attempts (doc/failure-ocvs-detuning.rst). The offset over 30 seeds misses its limit at ss_cold, sf_cold and fs_cold and meets it at tt by 0.63 mV (signoff run of the project row offset_spread on the present circuit, doc/failure-offset-spread.rst). The worst sensitivity, -49.37 dBm at ff_hot, meets its limit by 1.37 dB, and the stretch goal of -52 dBm is met at tt and sf_cold only. Idle power at ff_hot meets the project's 200 nW bound by 1.6 nW. Start-up meets its limit at tt by 1.78 ms, and one of ten mismatch seeds at tt takes 12.0 ms (doc/runs/seeds-startup.txt).
 
 The routed correlator (`signoff sim signoff/lahra.toml flow` on commit 8290ded) has a worst setup slack of 7.31 ns and a worst hold slack of 0.219 ns at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners, with a 5 % derate and rx_clk timed at 500 ns, 100 times faster than the symbol clock. It has no routing DRC, antenna or unrouted-net violation.
 

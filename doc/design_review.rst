@@ -19,7 +19,7 @@ First review
      - serious
      - The servo sensed vfb, so the amplifier offset times its gain reached vout and about 30 % of dies idled with the comparator high.
      - The servo senses vout through a skewed replica of the comparator and trims the mirror at vfb, so the amplifier offset sits inside the loop.
-     - offset bench over 30 seeds at tt (row offset and the project row offset_minimum). Start-up over 10 seeds and the -48 dBm burst over mismatch seeds at tt are make targets recorded under doc/runs/ (doc/runs.rst), start-up on commit a3936cc and the burst on commit b90e643. Start-up misses in one of the ten samples (12.00 ms, signoff/pending). The burst decodes four symbols with no stray clock edge in all ten samples, with detector peaks of 7.67 to 14.67 mV and decisions of 23.26 to 24.07 us after a pulse starts.
+     - offset bench over 30 seeds at tt (row offset and the project row offset_minimum) and at every corner (project row offset_spread, listed at ss_cold, sf_cold and fs_cold). Start-up over 10 seeds and the -48 dBm burst over mismatch seeds at tt are make targets recorded under doc/runs/ (doc/runs.rst), start-up on commit a3936cc and the burst on commit b90e643. Start-up misses in one of the ten samples (12.00 ms, signoff/pending). The burst decodes four symbols with no stray clock edge in all ten samples, with detector peaks of 7.67 to 14.67 mV and decisions of 23.26 to 24.07 us after a pulse starts.
    * - DR-2
      - serious
      - A tail current set by an inverter trip follows the crossover law and moves about 10x over corners.
@@ -285,6 +285,11 @@ Found after landing
      - A -20 dBm pulse pushed the pair's gates past conducting devices, the servo wound C_B to the rail: deaf over 20 ms.
      - Open: an input clamp met the rows but slowed the sf_cold burst.
      - recovery rows, listed misses.
+   * - L-2
+     - serious
+     - Offset spread reaches 12.76, 10.22 and 13.99 mV at ss_cold, sf_cold and fs_cold: the trim cap runs out, the replica's nmos is small, and fs_cold has little gain.
+     - Open: variants that met it slowed the comparator's release at sf_cold.
+     - project row offset_spread, listed.
 
 Changes after review
 --------------------
