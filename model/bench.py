@@ -4,6 +4,7 @@ against the transistors' for a -50 dBm symbol."""
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
@@ -43,6 +44,12 @@ def block_runs(folder):
     return amplifier, noise, threshold, servo, decoder, drift
 
 
+def own_folder(folder, name):
+    path = folder / name
+    path.mkdir(exist_ok=True)
+    return path
+
+
 def receiver_from_runs(envelope, amplifier, noise, threshold, servo, decoder, drift):
     # the specification's noise band; the comparator, slower than the amplifier, passes little above it
     band = (noise.frequency_hz >= NOISE_BAND_HZ[0]) & (noise.frequency_hz <= NOISE_BAND_HZ[1])
@@ -70,9 +77,15 @@ def main():
         raise ModelError("SIGNOFF_DIR is not set: the model bench runs under signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    envelope, staircase_cpu_s = carrier_runs(folder)
-    transistor_peak_mv, symbol_cpu_s = symbol_run(folder)
-    amplifier, noise, threshold, servo, decoder, drift = block_runs(folder)
+    # the staircase and the symbol take about nine tenths of the bench's cpu time; each ngspice run
+    # is one thread, so the three groups run at once, each in a folder of its own
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        carrier = pool.submit(carrier_runs, own_folder(folder, "carrier"))
+        symbol = pool.submit(symbol_run, own_folder(folder, "symbol"))
+        block = pool.submit(block_runs, own_folder(folder, "blocks"))
+        envelope, staircase_cpu_s = carrier.result()
+        transistor_peak_mv, symbol_cpu_s = symbol.result()
+        amplifier, noise, threshold, servo, decoder, drift = block.result()
 
     receiver = receiver_from_runs(envelope, amplifier, noise, threshold, servo, decoder, drift)
     model_peak_mv = peak_mv(receiver, rf.SYMBOL_DBM, rf.SYMBOL_PULSE_US)

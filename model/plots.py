@@ -70,7 +70,7 @@ def ocvs_plot(runs, output):
 def envelope_plot(runs, output):
     figure, axes = plt.subplots(figsize=SIZE)
     for run in runs:
-        data = np.loadtxt(run["folder"] / "symbol.dat", skiprows=1)
+        data = np.loadtxt(run["folder"] / "symbol" / "symbol.dat", skiprows=1)
         line, = axes.plot(data[:, 0] * 1e6, data[:, 1] * 1e3, linewidth=1, label=f"{run['corner']}")
         time_us, detector, _ = pulse_envelope_mv(run["receiver"], rf.SYMBOL_DBM, rf.SYMBOL_PULSE_US)
         axes.plot(time_us + rf.SYMBOL_START_US + rf.EDGE_US, detector, "--", linewidth=1, color=line.get_color())

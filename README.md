@@ -124,7 +124,8 @@ Wall time of one run in the CI run of commit d972e67, in which up to eight singl
 | recovery (10 us of carrier, then 20.6 ms of baseband at steps of at most 1 us), outside CI | about 9 CPU-minutes a run: 92 CPU-minutes for ten runs at -20 and -30 dBm (`time` of `signoff sim`, six at once beside other runs) |
 | startup (20 ms) | 9 to 12 s |
 | noise, idle, servo, offset (one seed) | 1 to 4 s each |
-| model (block runs, detector staircase, -50 dBm symbol, packet transient) | 551 to 589 CPU-s a corner, as the bench prints for its runs (591 to 626 in `make model_plots` on commit 8bd3bad, five at once) |
+| offset_spread (offset over 30 seeds at each of the five corners) | 298 CPU-s and 45 s wall on eight cores for the 150 seeds and five nominal runs (`time` of a signoff run of this row alone) |
+| model (block runs, detector staircase, -50 dBm symbol, packet transient) | 551 to 589 CPU-s a corner, as the bench prints for its runs (591 to 626 in `make model_plots` on commit 8bd3bad, five at once); the bench runs the staircase, the symbol and the block runs at once, each in a folder of its own, and at ss_cold took 344 s of wall time for 702 CPU-s (`time` of `signoff sim`, beside three burst runs) |
 | logic (Icarus) | about 2 s |
 | flow (RTL to routed correlator, two cores) | 85 s wall; one trial run outside CI, timed with /usr/bin/time, took 105 s wall and 140 CPU-s |
 | each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | 18 to 41 s, the sum of its checks' times |
