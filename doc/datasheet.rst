@@ -75,7 +75,7 @@ peak output for a -50 dBm symbol, model error %  <= 15         2.0     4.6      
 correlator bench failures                        0             0                                          RTL
 ===============================================  ============  ======  =======  ======  =======  =======  =========
 
-OCVS misses its limit at ss_cold and ff_hot after three recorded attempts (doc/failure-ocvs-detuning.rst). The offset over 30 seeds misses its limit at ss_cold, sf_cold and fs_cold and meets it at tt by 0.63 mV (signoff run of the project row offset_spread on the present circuit, doc/failure-offset-spread.rst). The worst sensitivity, -49.37 dBm at ff_hot, meets its limit by 1.37 dB, and the stretch goal of -52 dBm is met at tt and sf_cold only. Idle power at ff_hot meets the project's 200 nW bound by 1.6 nW. Start-up meets its limit at tt by 1.78 ms, and one of ten mismatch seeds at tt takes 12.0 ms (doc/runs/seeds-startup.txt).
+OCVS misses its limit at ss_cold and ff_hot after three recorded attempts (doc/failure-ocvs-detuning.rst). The -45 dBm burst at sf_cold decodes with little room: the first one's rx_clk edge comes at 69.67 us, about 0.33 us before its symbol window closes (a burst run at sf_cold on the extracted core of the present circuit). The offset over 30 seeds misses its limit at ss_cold, sf_cold and fs_cold and meets it at tt by 0.63 mV (signoff run of the project row offset_spread on the present circuit, doc/failure-offset-spread.rst). The worst sensitivity, -49.37 dBm at ff_hot, meets its limit by 1.37 dB, and the stretch goal of -52 dBm is met at tt and sf_cold only. Idle power at ff_hot meets the project's 200 nW bound by 1.6 nW. Start-up meets its limit at tt by 1.78 ms, and one of ten mismatch seeds at tt takes 12.0 ms (doc/runs/seeds-startup.txt).
 
 The routed correlator (`signoff sim signoff/lahra.toml flow` on commit 8290ded) has a worst setup slack of 7.31 ns and a worst hold slack of 0.219 ns at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners, with a 5 % derate and rx_clk timed at 500 ns, 100 times faster than the symbol clock. It has no routing DRC, antenna or unrouted-net violation.
 

@@ -22,22 +22,52 @@ Variants tried
 
 None of these is in the circuit. Each row gives mean plus three sigma over 30 seeds in mV on the schematic (tt, ss_cold, ff_hot, sf_cold, fs_cold), and the amplifier bench's recovery and comparator release at sf_cold, also on the schematic (5.53 and 4.13 us for the present circuit).
 
-======================================================================  ===================================  ===========================
-variant                                                                 offset spread                        sf_cold recovery, release
-======================================================================  ===================================  ===========================
-present circuit                                                         6.90, 13.45, 6.58, 10.68, 13.34      5.53, 4.13
-M17 W 36 (trim cap three times higher)                                  5.95, 7.39, 5.54, 6.23, 12.03        5.91, 4.16
-as above, replica M8, M9, M10 as two copies each                        5.57, 7.05, 5.15, 6.00, 11.05        6.02, 4.26
-mirror M4 W 37 and replica as two copies, M17 unchanged                 5.57, 9.27, 5.04, 7.25, 10.94        5.73, 4.27
-M17 W 36, M4 W 37, replica nmos W 3.5 and limiter W 3.2 (L 8),          4.12, 4.68, 4.12, 4.45, 5.59         3.89, 6.39
-comparator limiter W 1.6 L 4
-======================================================================  ===================================  ===========================
+.. list-table::
+   :header-rows: 1
+   :widths: 50 28 22
 
-The last variant meets the limit at every corner and raises the gain at fs_cold to 19.3 dB, but vout then rests nearer the comparator's trip, and the comparator's release grows from 4.13 to 6.39 us at sf_cold and from 3.78 to 6.82 us at ss_cold. A higher trim cap alone slows the amplifier's recovery by 0.4 us at sf_cold and 0.8 us at ss_cold, because the old cap also clipped the trim during a pulse. The -45 dBm burst at sf_cold already failed when attempt 3 of the strong-pulse fix lengthened its narrowest one by 0.56 us (doc/failure-strong-pulse-recovery.rst), so no variant was carried to a burst run.
+   * - variant
+     - offset spread
+     - sf_cold recovery, release
+   * - present circuit
+     - 6.90, 13.45, 6.58, 10.68, 13.34
+     - 5.53, 4.13
+   * - M17 W 24 (trim cap twice as high), drawn and run further (below)
+     - 5.95, 7.38, 5.54, 6.22, 12.03
+     - 5.89, 4.16
+   * - M17 W 36 (trim cap three times higher)
+     - 5.95, 7.39, 5.54, 6.23, 12.03
+     - 5.91, 4.16
+   * - as above, with the replica's M8, M9 and M10 as two copies each
+     - 5.57, 7.05, 5.15, 6.00, 11.05
+     - 6.02, 4.26
+   * - M17 W 36, the replica as two copies and the tail replica's M30 at W 24, for more headroom at fs_cold
+     - 5.46, 6.74, 5.11, 5.92, 9.20
+     - not run
+   * - mirror M4 W 37 and the replica as two copies, M17 unchanged
+     - 5.57, 9.27, 5.04, 7.25, 10.94
+     - 5.73, 4.27
+   * - M17 W 36, M4 W 37, replica nmos W 3.5 with its limiter W 3.2 (L 8), comparator limiter W 1.6 L 4
+     - 4.12, 4.68, 4.12, 4.45, 5.59
+     - 3.89, 6.39
+   * - trim as a mirrored current: M18 (nfet_01v8_lvt W 2 L 1) sinks from a pfet diode (W 4 L 1) mirrored 1 to 4 into vfb, all under a W 24 L 2 cap, M4 W 37
+     - not read: at fs_cold the threshold without mismatch is 39.8 mV with C_B at the rail, and one of the 30 seeds fails to run
+     - 5.07, 4.12
+
+The mirrored trim shows where the recovery goes: with the trim current fed from a saturated device, so that vfb sees no follower, the recovery at sf_cold is 0.46 us shorter than today's. But that mirror does not work on a 0.55 to 0.65 V rail. At ff_hot its lvt pfets pass 13 nA with 19 mV across the diode, so the servo loses control, and at fs_cold the operating point settles with C_B at the rail, the cap saturated and vfb above the mirror's source, a latched state of the loop.
+
+The -45 dBm burst at sf_cold has little room for a longer release. A burst run of the present circuit at sf_cold (`signoff sim ... burst --corner sf_cold`, extracted core) decodes four symbols with the same figures as CI, but the first one's rx_clk edge comes at 69.67 us, 0.33 us before its window closes at the next pulse, and the other ones' edges 0.58 and 0.65 us before theirs. Attempt 3 of the strong-pulse fix, which lengthened the narrowest one by 0.56 us, failed there (doc/failure-strong-pulse-recovery.rst).
 
 While these ran, the idle bench showed a weakness of its own: its operating point leaves rx_data high or low as the solver finds it. On the variant with M17 at L 1 it put data_lv and rx_data high, and the receiver rail drew 215.1 nA against 205.8 nA at tt.
+
+The variant drawn: M17 at W 24
+------------------------------
+
+M17 at 3 units (W 24, L 2, two fingers), twice the old cap and nothing else changed, was drawn (DRC and LVS clean in its own configuration) and run extracted. The settled trim then uses 32 to 47 % of the cap over the corners (schematic operating points). Mean plus three sigma over 30 seeds, extracted: 5.38 mV at tt, 7.58 at ss_cold, 5.11 at ff_hot, 6.61 at sf_cold and 11.04 at fs_cold, so only fs_cold missed. Start-up (8.59 ms at tt), servo phase margin (79.4 degrees at least), idle power (198.4 nW at ff_hot), noise (165.2 uV rms at most) and the model's sensitivity (-50.06 dBm at worst, ss_cold) stayed met. The cost is in the recovery: M17 then sits in its linear region, so vfb sees M18 as a follower that works against the recovery, and the comparator's release at sf_cold grew from 6.95 to 7.04 us, at ss_cold from 6.55 to 6.75 us (amplifier bench, extracted).
+
+Its -45 dBm bursts at sf_cold and ss_cold did not finish: signoff stopped both at the bench's 100 minutes, after 98 CPU-minutes each, where the present circuit's sf_cold burst finished in 89 CPU-minutes on the same machine. Run at once with other work, they were not timed alone. With no burst figure, and a CI run that already ends 3.3 minutes inside its limit, the variant was not kept.
 
 State
 -----
 
-The row stays listed at ss_cold, sf_cold and fs_cold. A fix needs a trim range that does not act within a pulse, more replica area at the present skew, and more headroom for the pair at fs_cold. Each must be checked by the burst at sf_cold, not only by the offset bench.
+The row stays listed at ss_cold, sf_cold and fs_cold. The next step is the M17 variant's burst at sf_cold and ss_cold timed alone, and, if it holds, that variant with fs_cold listed after the attempts above. fs_cold needs more headroom for the pair, or a trim range that does not act within a pulse; each must be checked by the burst at sf_cold, not only by the offset bench.

@@ -35,7 +35,7 @@ Every transistor figure below comes from the CI run of commit e032140 (`.ci/run`
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
 | burst_tt, symbols at -48 dBm | 4 | 4 | | | | | met |
-| burst, symbols at -45 dBm | 4 | 4 | 4 | 4 | 4 | 4 | met |
+| burst, symbols at -45 dBm | 4 | 4 | 4 | 4 | 4 | 4 | met; at sf_cold the first one's rx_clk edge comes at 69.67 us, only about 0.33 us before its window closes (a `signoff sim` burst run at sf_cold on the present circuit, doc/failure-offset-spread.rst) |
 | burst_clean, stray clock edges at -45 dBm | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | recovery after one -20 dBm pulse, threshold read at 2, 10 and 20 ms, mV (project, outside CI) | 1.1 to 8 | over 20 | over 20 | over 20 | over 20 | over 20 | pending after three attempts: deaf for at least 20 ms (`make recovery`, doc/failure-strong-pulse-recovery.rst) |
 | ocvs, mV/nW at -60 dBm | >= 0.7 | 0.821 | 0.646 | 0.645 | 1.221 | 0.878 | pending after three attempts (doc/failure-ocvs-detuning.rst) |
@@ -125,7 +125,7 @@ Wall time of one run in the CI run of commit d972e67, in which up to eight singl
 | startup (20 ms) | 9 to 12 s |
 | noise, idle, servo, offset (one seed) | 1 to 4 s each |
 | offset_spread (offset over 30 seeds at each of the five corners) | 298 CPU-s and 45 s wall on eight cores for the 150 seeds and five nominal runs (`time` of a signoff run of this row alone) |
-| model (block runs, detector staircase, -50 dBm symbol, packet transient) | 551 to 589 CPU-s a corner, as the bench prints for its runs (591 to 626 in `make model_plots` on commit 8bd3bad, five at once); the bench runs the staircase, the symbol and the block runs at once, each in a folder of its own, and at ss_cold took 344 s of wall time for 702 CPU-s (`time` of `signoff sim`, beside three burst runs) |
+| model (block runs, detector staircase, -50 dBm symbol, packet transient) | 551 to 589 CPU-s a corner, as the bench prints for its runs (591 to 626 in `make model_plots` on commit 8bd3bad, five at once); the bench runs the staircase, the symbol and the block runs at once, each in a folder of its own, and at ss_cold took 344 s of wall time for 702 CPU-s (`time` of `signoff sim` on the M17 variant of doc/failure-offset-spread.rst, beside three burst runs; the present circuit's bench took 646 CPU-s there when it ran its runs one after another) |
 | logic (Icarus) | about 2 s |
 | flow (RTL to routed correlator, two cores) | 85 s wall; one trial run outside CI, timed with /usr/bin/time, took 105 s wall and 140 CPU-s |
 | each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | 18 to 41 s, the sum of its checks' times |
