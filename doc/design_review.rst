@@ -287,9 +287,9 @@ Found after landing
      - recovery rows, listed misses.
    * - L-2
      - serious
-     - Offset spread reaches 12.76, 10.22 and 13.99 mV at ss_cold, sf_cold and fs_cold: the trim cap runs out, the replica's nmos is small, and fs_cold has little gain.
-     - Open: variants that met it slowed the comparator's release at sf_cold.
-     - project row offset_spread, listed.
+     - Offset spread reaches 12.76, 10.22 and 13.99 mV at ss_cold, sf_cold, fs_cold: the trim cap runs out, the replica's nmos is small, fs_cold has little gain.
+     - Open: fixes tried slowed the sf_cold release.
+     - offset_spread, listed.
 
 Changes after review
 --------------------
