@@ -130,6 +130,6 @@ Wall time of one run in the CI run of commit d972e67, in which up to eight singl
 | flow (RTL to routed correlator, two cores) | 85 s wall; one trial run outside CI, timed with /usr/bin/time, took 105 s wall and 140 CPU-s |
 | each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | 18 to 41 s, the sum of its checks' times |
 
-`make` runs one burst, at tt and -48 dBm, which took 72.5 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. A `.ci/run` of commit 5df3fb5 on this machine read ERROR in its spec check: signoff stopped all six burst runs at the bench's 100 minutes, each after about 94 CPU-minutes with six at once, so on a machine this slow CI cannot pass until the burst run is shorter (ci_time in signoff/pending). `.ci/run` prints its own wall time as its last line when `make test` passes: 6255 s (104 minutes) in that run, of which the spec check took 4478 s and the faults check 1666 s. The faults check reruns the sensitivity row for the planted comparator fault at the five corners, and signoff ran those model runs two at a time, about 28 minutes. The specification aims at 30 minutes, the six burst runs alone take 70 to 75 minutes on eight cores, and the run is 16 minutes inside the 120-minute limit, so on a machine with fewer cores CI would exceed it (doc/failure-burst-run-time.rst).
+`make` runs one burst, at tt and -48 dBm, which took 72.5 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. A `.ci/run` of commit 5df3fb5 on this machine read ERROR in its spec check: signoff stopped all six burst runs at the bench's 100 minutes, each after about 95 CPU-minutes with six at once, and the whole run took about 124 minutes, so on a machine this slow CI cannot pass until the burst run is shorter (ci_time in signoff/pending). `.ci/run` prints its own wall time as its last line when `make test` passes: 6255 s (104 minutes) in that run, of which the spec check took 4478 s and the faults check 1666 s. The faults check reruns the sensitivity row for the planted comparator fault at the five corners, and signoff ran those model runs two at a time, about 28 minutes. The specification aims at 30 minutes, the six burst runs alone take 70 to 75 minutes on eight cores, and the run is 16 minutes inside the 120-minute limit, so on a machine with fewer cores CI would exceed it (doc/failure-burst-run-time.rst).
 
 Outside CI, `make seeds_burst RECORD_JOBS=11` runs the -48 dBm burst without mismatch and over ten seeds, eleven runs at once; on commit b90e643 they took 112 to 117 minutes of wall time on the eight cores (doc/runs.rst). With the default RECORD_JOBS of 4 it runs in three waves (not timed).
