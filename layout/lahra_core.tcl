@@ -43,7 +43,7 @@ array set size {
   fb_M14 {nfet_01v8_lvt 0.42 20 1}
   fb_M15 {pfet_01v8_lvt 0.42 2 1}
   fb_M16 {nfet_01v8_lvt 8 2 1}
-  fb_M17 {pfet_01v8_lvt 12 2 1}
+  fb_M17 {pfet_01v8_lvt 12 2 2}
   fb_M18 {nfet_03v3_nvt 0.6 0.9 1}
   fb_M19 {pfet_01v8_lvt 8 2 1}
   fb_M20 {nfet_01v8_lvt 2 4 1}

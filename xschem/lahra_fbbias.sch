@@ -416,8 +416,8 @@ T {as C10} 1840 5540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 5570 0 1 {name=l243 lab=vcb}
 C {lab_pin.sym} 1800 5630 0 1 {name=l244 lab=vss}
 T {trim at vfb} 0 6000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6150 0 0 {name=M17 L=2 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {trim ceiling, 1.5 units: 27 % of one side} 40 6090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6150 0 0 {name=M17 L=2 W=24 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {trim ceiling, 3 units: 54 % of one side} 40 6090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 6120 0 1 {name=l245 lab=vdd}
 C {lab_pin.sym} -20 6150 0 0 {name=l246 lab=vbias}
 C {lab_pin.sym} 20 6180 0 1 {name=l247 lab=tr2}
