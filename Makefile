@@ -9,7 +9,7 @@ BURST_RUN := build/signoff/lahra.sim.burst/spec/burst/tt_pin_dbm_-48.0
 
 LAYOUT := build/layout/lahra_detector.mag build/layout/lahra_fbbias.mag build/layout/lahra_bbamp.mag
 
-.PHONY: all netlists layout plot burst test unit signoff clean seeds seeds_startup seeds_burst strong recovery recovery_burst crossings currents model_plots burst_plot
+.PHONY: all netlists layout plot burst test unit signoff clean seeds seeds_startup seeds_burst strong recovery recovery_burst crossings crossings_startup currents model_plots burst_plot
 all: burst
 
 netlists: $(NETLISTS)
@@ -100,7 +100,16 @@ crossings: netlists layout
 	$(call record,crossings-amplifier,signoff sim runs/lahra_crossings.toml amplifier --corner $(CROSSINGS) -j $(RECORD_JOBS) --out build/records/crossings-amplifier)
 	$(call record,crossings-servo,signoff sim runs/lahra_crossings.toml servo --corner $(CROSSINGS) -j $(RECORD_JOBS) --out build/records/crossings-servo)
 	$(call record,crossings-decoder,signoff sim runs/lahra_crossings.toml decoder --corner $(CROSSINGS) -j $(RECORD_JOBS) --out build/records/crossings-decoder)
+	$(call record,crossings-startup,$(STARTUP_CROSSINGS))
 	$(call record_failed,doc/runs/crossings-*.txt)
+
+# start-up of typical, slow (high r and c) and fast (low r and c) process at both ends of the
+# supply and of the temperature range, twelve runs of about 20 cpu seconds
+STARTUP_CROSSINGS = signoff sim signoff/lahra.toml startup --corner tt,ss_cold,ff_hot --at vdd=0.55,0.65 --at temp=0,70 -j $(RECORD_JOBS) --out build/records/crossings-startup
+
+crossings_startup: netlists layout
+	$(call record,crossings-startup,$(STARTUP_CROSSINGS))
+	$(call record_failed,doc/runs/crossings-startup.txt)
 
 currents: netlists layout
 	$(call record,currents,signoff sim runs/lahra_currents.toml currents --corner $(SPEC_CORNERS) -j $(RECORD_JOBS) --out build/records/currents)

@@ -19,11 +19,11 @@ First review
      - serious
      - The servo sensed vfb, so the amplifier offset times its gain reached vout and about 30 % of dies idled with the comparator high.
      - The servo senses vout through a skewed replica of the comparator and trims the mirror at vfb, so the amplifier offset sits inside the loop.
-     - offset bench over 30 seeds at tt (row offset and the project row offset_minimum) and at every corner (project row offset_spread, listed at ss_cold, sf_cold and fs_cold). Start-up over 10 seeds and the -48 dBm burst over mismatch seeds at tt are make targets recorded under doc/runs/ (doc/runs.rst), start-up on commit a3936cc and the burst on commit b90e643. Start-up misses in one of the ten samples (12.00 ms, signoff/pending). The burst decodes four symbols with no stray clock edge in all ten samples, with detector peaks of 7.67 to 14.67 mV and decisions of 23.26 to 24.07 us after a pulse starts.
+     - offset bench over 30 seeds at every corner (row offset, listed at fs_cold) and at tt (project row offset_minimum). Start-up over 10 seeds and the -48 dBm burst over mismatch seeds at tt are make targets recorded under doc/runs/ (doc/runs.rst), the burst on commit b90e643. Start-up settles in 2.88 to 3.94 ms over the ten samples. The burst decodes four symbols with no stray clock edge in all ten samples, with detector peaks of 7.67 to 14.67 mV and decisions of 23.26 to 24.07 us after a pulse starts.
    * - DR-2
      - serious
      - A tail current set by an inverter trip follows the crossover law and moves about 10x over corners.
-     - A self-biased reference with a res_high_po resistor sets the tail. The servo only trims, at most 30 % of one side.
+     - A self-biased reference with a res_high_po resistor sets the tail. The servo only trims, at most about 54 % of one side (M17 at 3 units).
      - idle bench prints the tail current at every corner. noise row at every corner. startup row covers the reference start-up.
    * - DR-3
      - serious
@@ -287,9 +287,14 @@ Found after landing
      - recovery rows, listed misses.
    * - L-2
      - serious
-     - Offset spread reaches 12.76, 10.22 and 13.99 mV at ss_cold, sf_cold, fs_cold: the trim cap runs out, the replica's nmos is small, fs_cold has little gain.
-     - Open: fixes tried slowed the sf_cold release.
-     - offset_spread, listed.
+     - Offset spread reached 12.76, 10.22 and 13.99 mV at ss_cold, sf_cold, fs_cold: the trim cap ran out, the replica's nmos is small, fs_cold has little gain.
+     - Trim cap M17 doubled. fs_cold still misses (14.38 mV); fixes that met it slowed the sf_cold release.
+     - offset, listed at fs_cold.
+   * - L-3
+     - serious
+     - Start-up took 11.19 ms at tt, 0.65 V, 70 C: after start the strong side overshoots and the weak side alone returns it.
+     - The weak side's start-up boost held about 1 ms after start by a second timer.
+     - startup_tt_hot, listed: detector gates rest 1.10 mV off vg at 70 C.
 
 Changes after review
 --------------------

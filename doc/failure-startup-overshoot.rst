@@ -50,9 +50,38 @@ Steps, each on its own extraction (startup bench unless named; ms at tt, ss_cold
 - su's devices back at the front and vr's after them: start_window passes, vr wiring 48.7 fF, startup 11.40 ms at tt.
 - as the last, with vr also on the track nearest each row: vr wiring 35.3 fF, startup 8.22, 5.79, 6.76, 5.00, 7.09 ms, start_window at most 3.85 ms (ss_cold, 0.15 ms or 3.8 % inside its limit), idle at ff_hot 198.39 nW as before, servo phase margin at tt 80.2 degrees, offset over 30 seeds 7.37 mV against 8 (0.63 mV margin) and offset at tt without mismatch 3.69 mV. This is the layout kept.
 
-These runs used `signoff sim` with the project's decks on a separate checkout of the project, one corner at a time. The row stands met at tt with 1.78 ms (18 %) of margin, the smallest of the five.
+These runs used `signoff sim` with the project's decks on a separate checkout of the project, one corner at a time. That layout met the row at tt with 1.78 ms (18 %) of margin. The overshoot itself stayed, and the second fix below removes it.
 
-Over mismatch
--------------
+Over mismatch, before the second fix
+------------------------------------
 
-The same overshoot still shows over mismatch. `make seeds_startup` on commit a3936cc (extracted core, ten seeds at tt, doc/runs/seeds-startup.txt) settles in 4.01 to 12.00 ms. Sample 2 misses the row at 12.00 ms: a copy of its deck run with the waveforms written shows the strong side stopping near 3 ms with vout 7 mV below the level it settles to, and the weak side alone bringing it back at 0.45 mV/ms. Sample 10 settles in 9.65 ms. The startup row is judged without mismatch and stays met; the seed record stays a listed miss in signoff/pending (startup_seeds), with no fix attempted yet. A fix would cut the strong side's overshoot further (less lag on vr, or a strong side that stops before vout reaches the trip), and must keep idle at ff_hot inside its 1.6 nW margin.
+`make seeds_startup` on commit a3936cc (extracted core, ten seeds at tt) settled in 4.01 to 12.00 ms. Sample 2 missed the row at 12.00 ms: a copy of its deck run with the waveforms written showed the strong side stopping near 3 ms with vout 7 mV below the level it settles to, and the weak side alone bringing it back at 0.45 mV/ms.
+
+At the ends of the supply and temperature ranges
+------------------------------------------------
+
+Every corner of the startup row takes in typical, slow and fast process at 0.55 and 0.65 V and at 0 and 70 C. The project row startup_tt_hot runs the startup bench at tt, 0.65 V and 70 C in CI, and `make crossings_startup` (doc/runs/crossings-startup.txt) runs it at the twelve crossings of typical, slow (high resistor and capacitor) and fast (low resistor and capacitor) process with the supply and temperature ends.
+
+On the circuit of commit 648b51c (extracted core, `signoff sim` of the startup bench at those crossings) vout settled within its 3 mV band in 2.99 to 8.88 ms at eleven crossings and in 11.19 ms at tt, 0.65 V, 70 C. Read from that run's waveform: start falls at 2.35 ms with vout at 255 mV, 53 mV above where it settles, because the replica is parked high while start is high. The strong side lifts C_B from 120.9 to 145.2 mV within 0.35 ms, 3.6 mV past its settled 141.6 mV, while vr takes about 0.1 ms to rise. vout falls to 193.2 mV, 8.5 mV under its final level, and the weak side alone brings it back at 0.6 mV/ms, 0.3 mV/ms by 15 ms.
+
+Second fix: the weak side's boost held after start
+--------------------------------------------------
+
+The start-up boost of the weak side (M33 through M34, about 8 times the weak side) now stays on for about 1 ms after start falls, so the overshoot is returned at the boosted rate. Its enable, stw, comes from a second timer: M48 holds td low while start is high, M47 (W 0.42, L 16, from vbias) charges C37 (one 1.3 pF timer unit) once start falls, and the inverter M49 and M50 drops stw when td passes its trip. M48, M49 and M50 are standard-threshold devices. Once td is at the rail the timer draws no current.
+
+Attempts, each on a copy of the extracted netlist with the startup bench at the five corners and the twelve crossings (vout's settling; the deck's other conditions as below) and the idle bench at tt and ff_hot:
+
+- stw from a second inverter on tc, skewed late (nfet W 0.42 L 8, pfet W 0.42 L 1): stw fell 0.3 ms after start, before the overshoot, and tt, 0.65 V, 70 C still took 10.99 ms.
+- the same with nfet L 20 and an lvt pfet W 4 L 0.5: 3.27 ms there, but tc never rises past the rail, so that pfet held stw at 36 mV at ff_hot, which left part of the boost on after start. Two more inverters restored stw to 0 V, but the pfet's leakage put idle at ff_hot at 214.5 nW against 198.4.
+- a pfet on tc against a sink mirrored from nb (W 0.42, L 4 to 20): stw fell 0.5 ms after start at tt (5.50 ms at tt, 7.94 at tt, 0.65 V, 0 C).
+- the separate timer with lvt devices and M47 at L 8: 2.26 to 7.09 ms, but idle at ff_hot 203.9 nW; with M48 standard-threshold and M49 an lvt pfet at L 4, 203.5 nW; with M48, M49 and M50 standard-threshold and M47 at L 8: 198.4 nW, but the inverter's lower trip ended the boost early (7.06 ms at tt, 0.65 V, 70 C); C37 at 0.66 and 0.96 pF: 8.51 and 5.20 ms there.
+- kept: M48, M49 and M50 standard-threshold, M47 at L 16, C37 1.3 pF: 1.59 to 7.10 ms over the seventeen cases, idle 123.7 nW at tt and 198.4 nW at ff_hot, unchanged.
+
+The idle figures of these copies depend on the state in which the operating point leaves the decoder's data latch: with data_lv high the receiver rail draws about 5 nW more at ff_hot (203.4 nW in one copy, where the others read it low). The idle bench does not set that latch (idle_data_high in signoff/pending).
+
+Drawn, with C37 in the free place of the timer's column and td on the track nearest the pmos row's gates (DRC and LVS clean in its own configuration; start_window 2.39, 3.86, 1.40, 3.16 and 2.19 ms, as before), on the extracted core: start-up 3.18 ms at tt, 5.32 at ss_cold, 4.15 at ff_hot, 5.03 at sf_cold and 7.08 at fs_cold (8.22, 5.79, 6.76, 5.00 and 7.09 before), and over ten mismatch seeds at tt 2.88 to 3.94 ms (`make seeds_startup`, doc/runs/seeds-startup.txt). At the twelve crossings vout settles in 2.28 to 5.23 ms, 4.47 ms at tt, 0.65 V, 70 C.
+
+Detector gates at 70 C
+----------------------
+
+The bench also waits until every coupled detector gate is within 1 mV of vg. At 70 C with typical and slow process the gates rest 1.04 to 2.03 mV under vg at 20 ms (1.10 mV at tt, 0.65 V), a level that no longer moves, so the bench reads 20 ms there and startup_tt_hot is missed; with fast process they rest 0.53 and 0.59 mV under vg. On a copy of the extracted netlist of commit 648b51c with the junctions of the gate bias elements' nfets (W 2, L 0.5) and of their control replica taken out, the offset at tt, 0.65 V, 70 C is 0.29 mV instead of 1.10 mV, so the leakage of those junctions at 70 C, against the few pA that the elements carry, sets it. No fix has been tried. Narrower element nfets shrink the junctions and the element current alike, so the element and its replica would have to change together, and R0, OCVS and the bursts with them.

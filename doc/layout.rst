@@ -40,9 +40,9 @@ The matched structures are drawn as follows.
 Feedback bias
 -------------
 
-lahra_fbbias is drawn on one side of its channels. From the bottom up it holds the four folded reference resistors (res_high_po_0p35, 24 folds each) with a channel of their own, the nmos row, the pmos row and the capacitor field. The pmos with wells on vdd share one n-well, and those with wells on other nets stand in wells of their own: M45 (ps) near the left, beside the replica inverter, and the three on tr, vcm and bs at the end of the row. A spine at the left joins the channels. The replica's output vr, which switches the charge pump, has the first spine and the tracks nearest the rows, and its devices stand at the left of both rows just after the start-up kick devices on su, so that its wiring is 35 fF instead of 86 fF; that wiring sets how far the pump's strong side overshoots after start (doc/failure-startup-overshoot.rst).
+lahra_fbbias is drawn on one side of its channels. From the bottom up it holds the four folded reference resistors (res_high_po_0p35, 24 folds each) with a channel of their own, the nmos row, the pmos row and the capacitor field. The pmos with wells on vdd share one n-well, and those with wells on other nets stand in wells of their own: M45 (ps) near the left, beside the replica inverter, and the three on tr, vcm and bs at the end of the row. The standard-threshold devices of the second timer (M49 in the pmos row, M50 and M48 in the nmos row) stand 1.5 um from their lvt neighbours. A spine at the left joins the channels. The replica's output vr, which switches the charge pump, has the first spine and the tracks nearest the rows, and its devices stand at the left of both rows just after the start-up kick devices on su, so that its wiring is 35 fF instead of 86 fF; that wiring sets how far the pump's strong side overshoots after start (doc/failure-startup-overshoot.rst).
 
-C_B is an array of 27 cap_mim_m3_1 units of 30 x 30 um in six columns, every unit with its top plate on vcb and its bottom plate on vss, so the risers of a column share one net each. The start timer's two 30 x 22 um units and the 4 x 4 um kick capacitor stand in a column of their own at the left, over the devices they load.
+C_B is an array of 27 cap_mim_m3_1 units of 30 x 30 um in six columns, every unit with its top plate on vcb and its bottom plate on vss, so the risers of a column share one net each. The start timer's two 30 x 22 um units, the 4 x 4 um kick capacitor and the second timer's 30 x 22 um unit (td) stand in a column of their own at the left, over the devices they load. The second timer's unit is shifted 1 um to the right of the others, so that its risers on td and vss pass beside the first timer's risers on tc, and td has the track of its channel nearest the pmos row's gates.
 
 Every device keeps the finger count and finger width of its schematic, because the kit's models are binned by finger width (doc/failure-bias-layout.rst).
 
@@ -66,9 +66,9 @@ check                       lahra_detector      lahra_fbbias        lahra_bbamp
 Magic DRC, full rules       no violation        no violation        no violation
 KLayout DRC (sky130A_mr)    no violation        no violation        no violation
 LVS (netgen)                match               match               match
-size                        168.8 x 90.8 um     251.8 x 288.4 um    212.1 x 134.4 um
-area                        15,327 um2          72,608 um2          28,510 um2
-extracted wiring            964 fF              3,187 fF            906 fF
+size                        168.8 x 90.8 um     253.4 x 288.4 um    212.1 x 134.4 um
+area                        15,327 um2          73,069 um2          28,510 um2
+extracted wiring            964 fF              3,459 fF            906 fF
 ==========================  ==================  ==================  ==================
 
 Each block has one row on a bench that holds it alone. The benches take vbias (and for the amplifier vcm) from copies of the reference and of the vcm replica in lahra_fbbias, made of kit devices in the deck, so that the bias follows the corners as in the receiver.
@@ -81,14 +81,14 @@ start_window   bias_start             start line falls 1 to 4 ms after the suppl
 amp_noise      amplifier_block        input-referred noise, 100 Hz to 200 kHz, at most 150 uV
 =============  =====================  ======================================================
 
-Figures of these benches at the five corners, extracted and on the schematic without wire loads:
+Figures of these benches at the five corners, extracted and on the schematic without wire loads (the extracted start line from a signoff run of lahra_fbbias on the present circuit, with the trim cap M17 at W 24 and the second timer):
 
 ==========================  =======  =======  =======  =======  =======
 figure                      tt       ss_cold  ff_hot   sf_cold  fs_cold
 ==========================  =======  =======  =======  =======  =======
 R0, extracted (kOhm)        200.5    294.2    150.6    268.9    209.9
 R0, schematic (kOhm)        200.6    294.3    151.2    269.0    210.0
-start, extracted (ms)       2.38     3.76     1.40     3.07     2.18
+start, extracted (ms)       2.39     3.86     1.40     3.16     2.19
 start, schematic (ms)       2.22     3.26     1.33     2.66     2.03
 noise, extracted (uV)       120.0    127.9    119.6    138.5    115.6
 noise, schematic (uV)       115.1    122.7    115.7    132.6    111.3
@@ -97,7 +97,7 @@ Cin at rfin, extr. (fF)     282      300      266      280      284
 Cin at rfin, sch. (fF)      136      152      121      132      139
 ==========================  =======  =======  =======  =======  =======
 
-R0 at ff_hot meets the lower bound by 0.4%, and the start line at ss_cold meets its upper bound by 6%. Magic extracts 218 fF on gp and 213 fF on gn, against the 50 fF estimated. Of the 218 fF on gp, 135 fF lies between the plates of the input capacitors, in parallel with them, and 41 fF goes to vss. Against the schematic without wire loads the amplifier loses 0.5 dB of gain and its noise rises by 4%.
+R0 at ff_hot meets the lower bound by 0.4%, and the start line at ss_cold (3.86 ms) meets its upper bound by 3.5%. Magic extracts 218 fF on gp and 213 fF on gn, against the 50 fF estimated. Of the 218 fF on gp, 135 fF lies between the plates of the input capacitors, in parallel with them, and 41 fF goes to vss. Against the schematic without wire loads the amplifier loses 0.5 dB of gain and its noise rises by 4%.
 
 The planted layout faults and the rows that catch them:
 
@@ -105,7 +105,7 @@ The planted layout faults and the rows that catch them:
 patch                                  caught by        figure under the fault
 =====================================  ===============  =============================================
 tests/faults/chain_length_short.patch  r0_chain         R0 of 5.2 to 6.2 kOhm
-tests/faults/kick_cap_far.patch        start_window     4.53 ms at ss_cold
+tests/faults/kick_cap_far.patch        start_window     4.70 ms at ss_cold
 tests/faults/input_cap_short.patch     amp_noise        240 to 463 uV
 =====================================  ===============  =============================================
 

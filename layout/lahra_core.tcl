@@ -48,6 +48,10 @@ array set size {
   fb_M19 {pfet_01v8_lvt 8 2 1}
   fb_M20 {nfet_01v8_lvt 2 4 1}
   fb_M21 {pfet_01v8_lvt 0.42 8 1}
+  fb_M47 {pfet_01v8_lvt 0.42 16 1}
+  fb_M48 {nfet_01v8 0.42 1 1}
+  fb_M49 {pfet_01v8 0.42 1 1}
+  fb_M50 {nfet_01v8 0.42 1 1}
   fb_M22 {pfet_01v8_lvt 0.42 1 1}
   fb_M23 {nfet_01v8_lvt 0.42 1 1}
   fb_M24 {pfet_01v8_lvt 0.42 1 1}
@@ -624,10 +628,10 @@ proc fbbias {} {
   # vr (the replica's output, which switches the pump) on the tracks nearest the rows, its spine
   # first and its devices next to su's at the left: its wiring sets how long the strong side runs
   # past the trip after start (doc/failure-startup-overshoot.rst)
-  channel a -5.5 -1 {vr vbias su vcm vh ta tb start bu lk cd vcb nw cb2 tr2 vfb nb rs vss}
+  channel a -5.5 -1 {vr vbias su vcm vh ta tb start bu lk cd vcb nw cb2 tr2 vfb nb rs vss td stw}
   channel r -62.0 -1 {r1 r2 r3 rs vss}
-  channel b 5.5 1 {vr vout nb su tc ta tb start lk nw vcb vbias vdd tr vss vcm rl ps cu bs bu bv cs lm tr2}
-  channel c 45.9 1 {vr vbias ta tb vout vcm vss tc vdd vcb su}
+  channel b 5.5 1 {vr vout nb su tc ta tb start lk nw vcb vbias vdd tr vss vcm rl ps cu bs bu bv cs lm tr2 td stw}
+  channel c 45.1 1 {td vr vbias ta tb vout vcm vss tc vdd vcb su}
 
   set x 0.0
   foreach {name gap g a b body} {
@@ -649,7 +653,9 @@ proc fbbias {} {
     M14 0.6 nw   cd   vss  vss
     M16 0.6 nw   nw   vss  vss
     M33 0.6 nw   cb2  vss  vss
-    M34 0.6 start cd  cb2  vss
+    M34 0.6 stw  cd   cb2  vss
+    M50 1.5 td   stw  vss  vss
+    M48 1.5 start td  vss  vss
     M18 1.2 vcb  tr2  vfb  vss
   } {
     set x [place_next $name fb_$name $x $gap 0 0 $g $a $b $body a b]
@@ -675,7 +681,9 @@ proc fbbias {} {
     M22 0   tc   ta    vdd  vdd
     M24 0   ta   tb    vdd  vdd
     M26 0   tb   start vdd  vdd
-    M36 0   vdd  lm    vdd  vdd
+    M47 0   vbias td   vdd  vdd
+    M49 1.5 td   stw   vdd  vdd
+    M36 1.5 vdd  lm    vdd  vdd
     M40 0   vdd  lk    lm   vdd
     M15 0   vbias nw   vdd  vdd
     M17 0   vbias tr2  vdd  vdd
@@ -708,6 +716,7 @@ proc fbbias {} {
   mim C1 fb_kick 12.93 [expr {$edge + 2.2}] 0 vdd su c c
   mim C2 fb_timer 15.93 [expr {$edge + $pitch + 11.2}] 0 tc vss c c
   mim C3 fb_timer 15.93 [expr {$edge + 2 * $pitch + 11.2}] 0 tc vss c c
+  mim C37 fb_timer 16.93 [expr {$edge + 3 * $pitch + 11.2}] 0 td vss c c
 
   set x -2.0
   spines $x {
@@ -729,6 +738,8 @@ proc fbbias {} {
     tc    {b c}
     vout  {b c}
     vdd   {b c}
+    td    {a b c}
+    stw   {a b}
   }
 
   global reach
