@@ -30,7 +30,7 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The circuit now has the trim cap M17 at W 24 (doc/failure-offset-spread.rst) and the weak side's start-up boost held by a second timer (doc/failure-startup-overshoot.rst). On this circuit (commit ada1819) `signoff sim` of the offset, startup, servo, idle, noise and amplifier benches at the five corners gave the noise, offset, startup, servo and idle rows below, `make model_plots` the sensitivity and model_agreement rows (doc/runs/model.txt), and burst runs at ss_cold and sf_cold (`signoff sim` through runs/lahra_long.toml on the circuit of commit 0619730, which differs from it only in the start-up timer, idle after start) the burst figures at those two corners. The other burst figures and ocvs come from the CI run of commit e032140 (`.ci/run` in a fresh clone, exit 0 after 4626 s), whose circuit had M17 at W 12 and no second timer; the ocvs bench's detector and amplifier inputs are unchanged since. The logic and flow rows come from `signoff sim` of the logic and flow benches on commit 8290ded. Rows marked pending stand in signoff/pending with their reason. doc/datasheet.rst gives every figure with its mark.
+The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The circuit now has the trim cap M17 at W 24 (doc/failure-offset-spread.rst) and the weak side's start-up boost held by a second timer (doc/failure-startup-overshoot.rst). On this circuit (commit ada1819) `signoff sim` of the offset, startup, servo, idle, noise and amplifier benches at the five corners gave the noise, offset, startup, servo and idle rows below, `make model_plots` the sensitivity and model_agreement rows (doc/runs/model.txt), and burst runs at ss_cold and sf_cold (`signoff sim` through runs/lahra_long.toml on the circuit of commit 0619730, which differs from it only in the start-up timer, idle after start) the burst figures at those two corners. The other burst figures and ocvs come from the CI run of commit e032140 (`.ci/run` in a fresh clone, exit 0 after 4626 s), whose circuit had M17 at W 12 and no second timer; they were not rerun on the present circuit outside CI. The logic and flow rows come from `signoff sim` of the logic and flow benches on commit 8290ded. Rows marked pending stand in signoff/pending with their reason. doc/datasheet.rst gives every figure with its mark.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
