@@ -84,4 +84,4 @@ Drawn, with C37 in the free place of the timer's column and td on the track near
 Detector gates at 70 C
 ----------------------
 
-The bench also waits until every coupled detector gate is within 1 mV of vg. At 70 C with typical and slow process the gates rest 1.04 to 2.03 mV under vg at 20 ms (1.10 mV at tt, 0.65 V), a level that no longer moves, so the bench reads 20 ms there and startup_tt_hot is missed; with fast process they rest 0.53 and 0.59 mV under vg. On a copy of the extracted netlist of commit 648b51c with the junctions of the gate bias elements' nfets (W 2, L 0.5) and of their control replica taken out, the offset at tt, 0.65 V, 70 C is 0.29 mV instead of 1.10 mV, so the leakage of those junctions at 70 C, against the few pA that the elements carry, sets it. No fix has been tried. Narrower element nfets shrink the junctions and the element current alike, so the element and its replica would have to change together, and R0, OCVS and the bursts with them.
+The bench also waits until every coupled detector gate is within 1 mV of vg. At 70 C with typical and slow process the gates rest 1.04 to 2.03 mV under vg at 20 ms (1.10 mV at tt, 0.65 V), a level that no longer moves, so the bench reads 20 ms there and startup_tt_hot is missed; with fast process they rest 0.53 and 0.59 mV under vg. On a copy of the extracted netlist of commit 648b51c with the junctions of the gate bias elements' nfets (W 2, L 0.5) and of their control replica taken out, the offset at tt, 0.65 V, 70 C is 0.29 mV instead of 1.10 mV, so the leakage of those junctions at 70 C, against the few pA that the elements carry, sets it. Narrower element nfets shrink the junctions and the element current alike, so the element and its replica have to change together. One trial, on a copy of the extracted netlist of commit ada1819 with the eleven element nfets and the twenty control-replica nfets at W 0.42 instead of W 2 (same length, same ratio): the gates rest 0.64 mV under vg at tt, 0.65 V, 70 C (startup 4.47 ms, met) and 0.61 mV at 0.55 V (4.09 ms), but still 1.17 and 1.05 mV at ss with 0.65 and 0.55 V and 70 C. It was not drawn, and R0, OCVS and the bursts were not run on it.
