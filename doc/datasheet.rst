@@ -54,7 +54,7 @@ The correlator shifts rx_data into bit 0 at each rising edge of rx_clk. wake ris
 Performance
 -----------
 
-Each figure is marked extracted (the drawn core as extracted by Magic, capacitance only, with the decoder and shifters as schematics), schematic, model (the Python model with parameters from extracted block runs at the same corner) or RTL. The noise, threshold, offset, start-up, servo and idle figures come from `signoff sim` of their benches at the five corners on the present circuit (commit ada1819), with the trim cap M17 at W 24 and the weak side's start-up boost held by a second timer. The burst figures at ss_cold and sf_cold come from burst runs on the circuit of commit 0619730, which differs only in that timer, idle after start, and the other burst figures and OCVS from the CI run of commit e032140 (`.ci/run` in a fresh clone), on the circuit before those two changes. The model figures come from `make model_plots` on the present circuit (doc/runs/model.txt). Noise is an estimate from .noise, because ngspice's devices are silent in transient.
+Each figure is marked extracted (the drawn core as extracted by Magic, capacitance only, with the decoder and shifters as schematics), schematic, model (the Python model with parameters from extracted block runs at the same corner) or RTL. The noise, threshold, offset, start-up, servo and idle figures come from `signoff sim` of their benches at the five corners on the present circuit (commit ada1819), with the trim cap M17 at W 24 and the weak side's start-up boost held by a second timer. The burst figures at ss_cold and sf_cold come from burst runs on the circuit of commit 0619730, which differs only in that timer, idle after start, OCVS from the spec check of a `.ci/run` of commit 387d51c in a fresh clone, which gave the other transistor figures again to the digits shown, and the other burst figures from the CI run of commit e032140 (`.ci/run` in a fresh clone), on the circuit before those two changes. The model figures come from `make model_plots` on the present circuit (doc/runs/model.txt). Noise is an estimate from .noise, because ngspice's devices are silent in transient.
 
 ===============================================  ============  ======  =======  ======  =======  =======  =========
 figure                                           limit         tt      ss_cold  ff_hot  sf_cold  fs_cold  mark
@@ -63,7 +63,7 @@ sensitivity at BER 1e-3, 20 kbps, dBm            <= -48        -52.56  -50.05   
 four-symbol burst at -45 dBm, symbols            4             4       4        4       4        4        extracted
 stray clock edges in the -45 dBm burst           0             0       0        0       0        0        extracted
 four-symbol burst at -48 dBm, symbols            4             4                                          extracted
-OCVS at -60 dBm through the match, mV/nW         >= 0.7        0.821   0.646    0.645   1.221    0.878    extracted
+OCVS at -60 dBm through the match, mV/nW         >= 0.7        0.821   0.645    0.644   1.220    0.874    extracted
 noise at the amplifier input, uV rms             <= 200        144.0   160.4    139.8   165.2    138.7    extracted
 threshold at the amplifier input, mV             1.1 to 8      3.70    5.45     3.11    4.71     6.36     extracted
 offset, mean + 3 sigma over 30 seeds, mV         within 8      6.55    7.97     6.13    6.92     14.38    extracted
@@ -79,7 +79,7 @@ OCVS misses its limit at ss_cold and ff_hot after three recorded attempts (doc/f
 
 The routed correlator (`signoff sim signoff/lahra.toml flow` on commit 8290ded) has a worst setup slack of 7.31 ns and a worst hold slack of 0.219 ns at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners, with a 5 % derate and rx_clk timed at 500 ns, 100 times faster than the symbol clock. It has no routing DRC, antenna or unrouted-net violation.
 
-Timing at the decoder (extracted), from the burst runs on the present circuit at ss_cold and sf_cold and from the CI run of commit e032140 at the other corners:
+Timing at the decoder (extracted), from the burst runs on the circuit of commit 0619730 at ss_cold and sf_cold and from the CI run of commit e032140 at the other corners:
 
 ========================================  ==============  ==============  ==============  ==============  ==============
 figure                                    tt              ss_cold         ff_hot          sf_cold         fs_cold

@@ -30,7 +30,7 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The circuit now has the trim cap M17 at W 24 (doc/failure-offset-spread.rst) and the weak side's start-up boost held by a second timer (doc/failure-startup-overshoot.rst). On this circuit (commit ada1819) `signoff sim` of the offset, startup, servo, idle, noise and amplifier benches at the five corners gave the noise, offset, startup, servo and idle rows below, `make model_plots` the sensitivity and model_agreement rows (doc/runs/model.txt), and burst runs at ss_cold and sf_cold (`signoff sim` through runs/lahra_long.toml on the circuit of commit 0619730, which differs from it only in the start-up timer, idle after start) the burst figures at those two corners. The other burst figures and ocvs come from the CI run of commit e032140 (`.ci/run` in a fresh clone, exit 0 after 4626 s), whose circuit had M17 at W 12 and no second timer; they were not rerun on the present circuit outside CI. The logic and flow rows come from `signoff sim` of the logic and flow benches on commit 8290ded. Rows marked pending stand in signoff/pending with their reason. doc/datasheet.rst gives every figure with its mark.
+The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The circuit now has the trim cap M17 at W 24 (doc/failure-offset-spread.rst) and the weak side's start-up boost held by a second timer (doc/failure-startup-overshoot.rst). On this circuit (commit ada1819) `signoff sim` of the offset, startup, servo, idle, noise and amplifier benches at the five corners gave the noise, offset, startup, servo and idle rows below, `make model_plots` the sensitivity and model_agreement rows (doc/runs/model.txt), and burst runs at ss_cold and sf_cold (`signoff sim` through runs/lahra_long.toml on the circuit of commit 0619730, which differs from it only in the start-up timer, idle after start) the burst figures at those two corners. ocvs comes from the spec check of a `.ci/run` of commit 387d51c in a fresh clone on this machine, which also gave every other figure of this table except the bursts to the digits shown; its six burst runs were stopped at the bench's 100 minutes (ci_time in signoff/pending). The other burst figures come from the CI run of commit e032140 (`.ci/run` in a fresh clone, exit 0 after 4626 s), whose circuit had M17 at W 12 and no second timer. The logic and flow rows come from `signoff sim` of the logic and flow benches on commit 8290ded. Rows marked pending stand in signoff/pending with their reason. doc/datasheet.rst gives every figure with its mark.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The detector, amplifier and feedback bias are simulated as extracted from their 
 | burst_clean, stray clock edges at -45 dBm | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | recovery after one -20 dBm pulse, threshold read at 2, 10 and 20 ms, mV (project, outside CI) | 1.1 to 8 | over 20 | over 20 | over 20 | over 20 | over 20 | pending after three attempts: deaf for longer than 20 ms, the last read (`make recovery` on the present circuit, doc/failure-strong-pulse-recovery.rst) |
 | recovery after one -30 dBm pulse, mV (project, outside CI) | 1.1 to 8 | 3.2 to 2.7, falling | 5.5 | held high | 4.8 | 6.2 to 1.0 | pending: ff_hot deaf, fs_cold under the window at 20 ms |
-| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.821 | 0.646 | 0.645 | 1.221 | 0.878 | pending after three attempts (doc/failure-ocvs-detuning.rst) |
+| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.821 | 0.645 | 0.644 | 1.220 | 0.874 | pending after three attempts (spec check of the .ci/run of commit 387d51c, doc/failure-ocvs-detuning.rst) |
 | noise, uV rms | <= 200 | 144.0 | 160.4 | 139.8 | 165.2 | 138.7 | met, 34.8 uV margin at sf_cold |
 | offset, mean + 3 sigma over 30 seeds at each corner, mV | within 8 | 6.55 | 7.97 | 6.13 | 6.92 | 14.38 | pending at fs_cold after four attempts, whose best, 5.59 mV, slowed the comparator's release at sf_cold by 2.3 us; met at ss_cold by only 0.03 mV (doc/failure-offset-spread.rst) |
 | offset_minimum (project), mV | >= 1.1 | 2.16 | | | | | met |
@@ -66,7 +66,7 @@ Each drawn block also has its own configuration of kind analog, with zero DRC er
 | lahra_fbbias | start_window, ms | 1 to 4 | 2.39 | 3.86 | 1.40 | 3.16 | 2.19 | PASS (signoff run on the present circuit), 0.14 ms margin at ss_cold |
 | lahra_bbamp | amp_noise, uV rms | <= 150 | 107.1 | 116.5 | 104.4 | 122.2 | 107.9 | PASS |
 
-The burst runs give these further figures at -45 dBm (and at tt at -48 dBm); the ss_cold and sf_cold columns are from the burst runs on the present circuit, the others from the CI run of commit e032140:
+The burst runs give these further figures at -45 dBm (and at tt at -48 dBm); the ss_cold and sf_cold columns are from the burst runs on the circuit of commit 0619730, the others from the CI run of commit e032140:
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_cold | tt, -48 dBm |
 |---|---|---|---|---|---|---|
@@ -131,6 +131,6 @@ Wall time of one run in the CI run of commit d972e67, in which up to eight singl
 | flow (RTL to routed correlator, two cores) | 85 s wall; one trial run outside CI, timed with /usr/bin/time, took 105 s wall and 140 CPU-s |
 | each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | 18 to 41 s, the sum of its checks' times |
 
-`make` runs one burst, at tt and -48 dBm, which took 72.5 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. A `.ci/run` of commit 5df3fb5 on this machine read ERROR in its spec check: signoff stopped all six burst runs at the bench's 100 minutes, each after about 95 CPU-minutes with six at once, and the whole run took about 124 minutes, so on a machine this slow CI cannot pass until the burst run is shorter (ci_time in signoff/pending). `.ci/run` prints its own wall time as its last line when `make test` passes: 6255 s (104 minutes) in that run, of which the spec check took 4478 s and the faults check 1666 s. The faults check of that run reran the sensitivity row for the planted comparator fault, five model runs that signoff ran two at a time, about 28 minutes; that fault is now judged by offset_corners, five offset runs of a few seconds each. The specification aims at 30 minutes, the six burst runs alone take 70 to 75 minutes on eight cores, and the run is 16 minutes inside the 120-minute limit, so on a machine with fewer cores CI would exceed it (doc/failure-burst-run-time.rst).
+`make` runs one burst, at tt and -48 dBm, which took 72.5 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. A `.ci/run` of commit 387d51c in a fresh clone on this machine read ERROR in its spec check (6006 s): signoff stopped all six burst runs at the bench's 100 minutes, each after about 94 CPU-minutes with six at once, and the run ended after about 101 minutes with exit 2, so on a machine this slow CI cannot pass until the burst run is shorter (ci_time in signoff/pending). Its faults check took 40 s. `.ci/run` prints its own wall time as its last line when `make test` passes: 6255 s (104 minutes) in that run, of which the spec check took 4478 s and the faults check 1666 s. The faults check of that run reran the sensitivity row for the planted comparator fault, five model runs that signoff ran two at a time, about 28 minutes; that fault is now judged by offset_corners, five offset runs of a few seconds each. The specification aims at 30 minutes, the six burst runs alone take 70 to 75 minutes on eight cores, and the run is 16 minutes inside the 120-minute limit, so on a machine with fewer cores CI would exceed it (doc/failure-burst-run-time.rst).
 
 Outside CI, `make seeds_burst RECORD_JOBS=11` runs the -48 dBm burst without mismatch and over ten seeds, eleven runs at once; on commit b90e643 they took 112 to 117 minutes of wall time on the eight cores (doc/runs.rst). With the default RECORD_JOBS of 4 it runs in three waves (not timed).
