@@ -97,7 +97,7 @@ The decision window is 17 to 35 us after a pulse starts.
 Strong signals
 --------------
 
-A strong carrier desensitises the receiver. After one 10 us carrier pulse at -20 dBm the comparator does not switch within a 20 mV ramp at the amplifier input read 2, 10 or 20 ms after the pulse began, at any corner, so the receiver is deaf for longer than 20 ms, the last read, and C_B, wound toward the rail, comes back only on the servo's weak side; a -45 dBm burst in that time is lost. After one 10 us pulse at -30 dBm the reads at 2, 10 and 20 ms lie within the threshold window at tt, ss_cold and sf_cold, but the tt threshold falls over them (3.2, 3.0 and 2.7 mV) and no bench reads later; at ff_hot the comparator is held high at all three reads, and at fs_cold the threshold falls from 6.2 mV at 2 ms to 1.0 mV at 20 ms, under the window's 1.1 mV. A -30 dBm pulse can therefore not be taken as harmless: it holds ff_hot deaf, leaves fs_cold's threshold under its window, and at tt the falling threshold has not been read past 20 ms. The recovery bench gives, from `make recovery` on the extracted core of the present circuit (doc/runs/recovery.txt):
+A strong carrier desensitises the receiver. After one 10 us carrier pulse at -20 dBm the comparator does not switch within a 20 mV ramp at the amplifier input read 2, 10 or 20 ms after the pulse began, at any corner, so the receiver is deaf for longer than 20 ms, the last read, and C_B, wound toward the rail, comes back only on the servo's weak side; a -45 dBm burst in that time is lost. After one 10 us pulse at -30 dBm the reads at 2, 10 and 20 ms lie within the threshold window at tt, ss_cold and sf_cold, but the tt threshold falls over them (3.2, 3.0 and 2.7 mV) and no bench reads later; at ff_hot the comparator is held high at all three reads, and at fs_cold the threshold falls from 6.2 mV at 2 ms to 1.0 mV at 20 ms, under the window's 1.1 mV. A -30 dBm pulse can therefore not be taken as harmless: it holds ff_hot deaf, leaves fs_cold's threshold under its window, and at tt the falling threshold has not been read past 20 ms. A burst after a strong burst (`make recovery_burst`) has not been run on the present circuit. The recovery bench gives, from `make recovery` on the extracted core of the present circuit (doc/runs/recovery.txt):
 
 =================================================  ============  =============  =============  =============  =============  =============  =========
 figure                                             limit         tt             ss_cold        ff_hot         sf_cold        fs_cold        mark
