@@ -140,7 +140,7 @@ Detector. vg is the gate-source voltage of a diode-connected nfet_01v8_lvt (W 1 
 
 Amplifier. The pair is pfet_01v8_lvt W 40 um, L 1 um (two fingers), with its well on vcm, and the mirror nfet_01v8_lvt W 40 um and W 35 um at L 0.5 um, for 22 to 23 dB of gain (about 16 dB at fs_cold) and an output time constant under 1.3 us. The tail is eleven reference units (about 140 nA at tt). Cs is 3.6 pF a side as two 30 by 30 um units, with the bottom plate on the detector's output, so that only the top plate loads the gate. The gate bias elements are back-to-back pfet_01v8_lvt (W 0.42 um, L 4 um) in an n-well on vcm with their gates on a control line from a replica. The skewed replica's NMOS is a sixteenth of the comparator's, with a limiter of L 8 um, so the servo parks vout 38 to 66 mV above the comparator's trip.
 
-Bias. The tail replica is 4.5 reference units at a quarter unit's current, so its output node tr sits about n Vt ln 18 below vdd at every corner, and vcm is taken from a diode-connected pair replica at the pair's current density under it. The charge pump's strong side passes 3.8 nA at tt (0.6 nA at sf_cold) through two switches in series. An off copy of these switches at twice their width joins its leakage to the weak side, so that the strong switch's leakage at ff_hot no longer charges C_B. Both sides get a boost of four to eight times while start is high, and the weak side keeps its boost for about 1 ms more, timed by a second 1.3 pF charged once start falls, so that the strong side's overshoot after start is returned quickly (doc/failure-startup-overshoot.rst). C_B is 27 units of 1.8 pF (48.6 pF). The start timer charges 2.6 pF from a fraction of a nA, so start falls 1.3 to 3.3 ms after the supply ramp. The trim at vfb is capped at 3 reference units (M17), about 54 % of one side, so that the settled trim uses at most about half of it at any corner (doc/failure-offset-spread.rst).
+Bias. The tail replica is 4.5 reference units at a quarter unit's current, so its output node tr sits about n Vt ln 18 below vdd at every corner, and vcm is taken from a diode-connected pair replica at the pair's current density under it. The charge pump's strong side passes 3.8 nA at tt (0.6 nA at sf_cold) through two switches in series. An off copy of these switches at twice their width joins its leakage to the weak side, so that the strong switch's leakage at ff_hot no longer charges C_B. Both sides get a boost of four to eight times while start is high, and the weak side keeps its boost for 1 to 6 ms more (2.4 ms at tt), timed by a second 1.3 pF charged once start falls, so that the strong side's overshoot after start is returned quickly (doc/failure-startup-overshoot.rst). C_B is 27 units of 1.8 pF (48.6 pF). The start timer charges 2.6 pF from a fraction of a nA, so start falls 1.3 to 3.3 ms after the supply ramp. The trim at vfb is capped at 3 reference units (M17), about 54 % of one side, so that the settled trim uses at most about half of it at any corner (doc/failure-offset-spread.rst).
 
 Decoder. The decision compares the RC node against vdd/2 set by a capacitor ratio instead of a diode stack. The RC node (16 MOhm of poly in 32 pieces, 1.57 pF) drives four capacitor units into a node g, and two more units on g are driven from a plate that steps from vdd to vss when the pulse starts, so g crosses the stored trip of an inverter stage exactly when the RC reaches vdd/2. Between pulses the stage is auto-zeroed (its input shorted to its output through a T switch), so its own trip and offset drop out. A second stage, enabled only while the pulse lasts, drives a latch that is open during the pulse and closes when clk_lv rises at the pulse end, so data_lv holds until the next pulse. The reset of the RC, the plate and the auto-zero are sequenced from clk_lv by three delay stages that run from reference currents.
 

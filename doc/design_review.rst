@@ -293,7 +293,7 @@ Found after landing
    * - L-3
      - serious
      - Start-up took 11.19 ms at tt, 0.65 V, 70 C: after start the strong side overshoots and the weak side alone returns it.
-     - The weak side's start-up boost held about 1 ms after start by a second timer.
+     - The weak side's start-up boost held 1 to 6 ms after start by a second timer.
      - startup_tt_hot, listed: detector gates rest 1.10 mV off vg at 70 C.
 
 Changes after review

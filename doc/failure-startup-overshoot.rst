@@ -67,17 +67,17 @@ On the circuit of commit 648b51c (extracted core, `signoff sim` of the startup b
 Second fix: the weak side's boost held after start
 --------------------------------------------------
 
-The start-up boost of the weak side (M33 through M34, about 8 times the weak side) now stays on for about 1 ms after start falls, so the overshoot is returned at the boosted rate. Its enable, stw, comes from a second timer: M48 holds td low while start is high, M47 (W 0.42, L 16, from vbias) charges C37 (one 1.3 pF timer unit) once start falls, and the inverter M49 and M50 drops stw when td passes its trip. M48, M49 and M50 are standard-threshold devices. Once td is at the rail the timer draws no current.
+The start-up boost of the weak side (M33 through M34, about 8 times the weak side) now stays on after start falls, for 2.4 ms at tt, 1.0 ms at ff_hot with 0.65 V and 5.7 ms at ss_cold with 0.55 V (read from waveforms of the startup bench on the drawn circuit, where stw crosses half the rail), so the overshoot is returned at the boosted rate. Its enable, stw, comes from a second timer: M48 holds td low while start is high, M47 (W 0.42, L 16, from vbias) charges C37 (one 1.3 pF timer unit) once start falls, and the inverter M49 and M50 drops stw when td passes its trip. M48, M49 and M50 are standard-threshold devices. Once td is at the rail the timer draws no current.
 
 Attempts, each on a copy of the extracted netlist with the startup bench at the five corners and the twelve crossings (vout's settling; the deck's other conditions as below) and the idle bench at tt and ff_hot:
 
 - stw from a second inverter on tc, skewed late (nfet W 0.42 L 8, pfet W 0.42 L 1): stw fell 0.3 ms after start, before the overshoot, and tt, 0.65 V, 70 C still took 10.99 ms.
 - the same with nfet L 20 and an lvt pfet W 4 L 0.5: 3.27 ms there, but tc never rises past the rail, so that pfet held stw at 36 mV at ff_hot, which left part of the boost on after start. Two more inverters restored stw to 0 V, but the pfet's leakage put idle at ff_hot at 214.5 nW against 198.4.
 - a pfet on tc against a sink mirrored from nb (W 0.42, L 4 to 20): stw fell 0.5 ms after start at tt (5.50 ms at tt, 7.94 at tt, 0.65 V, 0 C).
-- the separate timer with lvt devices and M47 at L 8: 2.26 to 7.09 ms, but idle at ff_hot 203.9 nW; with M48 standard-threshold and M49 an lvt pfet at L 4, 203.5 nW; with M48, M49 and M50 standard-threshold and M47 at L 8: 198.4 nW, but the inverter's lower trip ended the boost early (7.06 ms at tt, 0.65 V, 70 C); C37 at 0.66 and 0.96 pF: 8.51 and 5.20 ms there.
-- kept: M48, M49 and M50 standard-threshold, M47 at L 16, C37 1.3 pF: 1.59 to 7.10 ms over the seventeen cases, idle 123.7 nW at tt and 198.4 nW at ff_hot, unchanged.
+- the separate timer with lvt devices and M47 at L 8: 2.26 to 7.09 ms, idle at ff_hot 198.9 nW with the decoder's data latch held low (the first reading, 203.9 nW, had the latch high, see below); with M48 standard-threshold and M49 an lvt pfet at L 4, 198.5 nW (first read as 203.5 nW, latch high); with M48, M49 and M50 standard-threshold and M47 at L 8: 198.4 nW, but the inverter's lower trip ended the boost early (7.06 ms at tt, 0.65 V, 70 C); C37 at 0.66 and 0.96 pF: 8.51 and 5.20 ms there.
+- kept: M48, M49 and M50 standard-threshold, M47 at L 16, C37 1.3 pF: 1.59 to 7.10 ms over the seventeen cases, idle 123.7 nW at tt and 198.4 nW at ff_hot, unchanged. The standard-threshold devices were chosen on the idle readings with the latch high; held low, the lvt timer costs only 0.5 nW at ff_hot, against 1.6 nW of margin there.
 
-The idle figures of these copies depend on the state in which the operating point leaves the decoder's data latch: with data_lv high the receiver rail draws about 5 nW more at ff_hot (203.4 nW in one copy, where the others read it low). The idle bench does not set that latch (idle_data_high in signoff/pending).
+The idle figures of these copies depend on the state in which the operating point leaves the decoder's data latch: with data_lv high the receiver rail draws about 5 nW more at ff_hot. The idle readings above with the latch low come from copies of the idle deck with an initial condition on the latch (xdut.xdec.x low). The idle bench does not set that latch (idle_data_high in signoff/pending).
 
 Drawn, with C37 in the free place of the timer's column and td on the track nearest the pmos row's gates (DRC and LVS clean in its own configuration; start_window 2.39, 3.86, 1.40, 3.16 and 2.19 ms, as before), on the extracted core: start-up 3.18 ms at tt, 5.32 at ss_cold, 4.15 at ff_hot, 5.03 at sf_cold and 7.08 at fs_cold (8.22, 5.79, 6.76, 5.00 and 7.09 before), and over ten mismatch seeds at tt 2.88 to 3.94 ms (`make seeds_startup`, doc/runs/seeds-startup.txt). At the twelve crossings vout settles in 2.28 to 5.23 ms, 4.47 ms at tt, 0.65 V, 70 C.
 

@@ -302,7 +302,7 @@ C {lab_pin.sym} 2980 4100 0 0 {name=l184 lab=nw}
 C {lab_pin.sym} 3020 4130 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 3020 4100 0 1 {name=l186 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4400 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {enables it while stw is high: from the ramp until about 1 ms after start falls} 40 4340 0 0 0.2 0.2 {}
+T {enables it while stw is high: from the ramp until 1 to 6 ms after start falls} 40 4340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 4370 0 1 {name=l187 lab=cd}
 C {lab_pin.sym} -20 4400 0 0 {name=l188 lab=stw}
 C {lab_pin.sym} 20 4430 0 1 {name=l189 lab=cb2}
@@ -430,7 +430,7 @@ C {lab_pin.sym} 620 6180 0 1 {name=l251 lab=vfb}
 C {lab_pin.sym} 620 6150 0 1 {name=l252 lab=vss}
 T {weak-side boost after start} 0 6300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6450 0 0 {name=M47 L=16 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {a tenth of a na charges c37 once start falls: stw stays high about 1 ms longer} 40 6390 0 0 0.2 0.2 {}
+T {about a tenth of a na charges c37 once start falls: stw stays high 1.0 ms longer at ff_hot, 2.4 at tt, 5.7 at ss_cold} 40 6390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 6420 0 1 {name=l253 lab=vdd}
 C {lab_pin.sym} -20 6450 0 0 {name=l254 lab=vbias}
 C {lab_pin.sym} 20 6480 0 1 {name=l255 lab=td}
@@ -446,7 +446,7 @@ T {1.3 pf, one timer unit} 1240 6390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 6420 0 1 {name=l261 lab=td}
 C {lab_pin.sym} 1200 6480 0 1 {name=l262 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 6450 0 0 {name=M49 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {stw inverter, standard vt: an lvt pair leaks about 5 nw at ff_hot} 1840 6390 0 0 0.2 0.2 {}
+T {stw inverter, standard vt: the lvt timer draws 0.5 nw more at ff_hot} 1840 6390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 6420 0 1 {name=l263 lab=vdd}
 C {lab_pin.sym} 1780 6450 0 0 {name=l264 lab=td}
 C {lab_pin.sym} 1820 6480 0 1 {name=l265 lab=stw}
