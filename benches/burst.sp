@@ -11,11 +11,12 @@ lahra four-symbol burst
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vlogic}
 
-* pattern 1101, symbols of 50 us from 20 us
-venv env 0 pwl(0 0 20u 0 {20u+edge} 1 60u 1 {60u+edge} 0
+* pattern 0110, symbols of 50 us from 20 us: a one after a zero, a one after a one and a zero
+* after a one, as 1101 holds them, with 100 us of carrier against 130 (doc/failure-burst-run-time.rst)
+venv env 0 pwl(0 0 20u 0 {20u+edge} 1 30u 1 {30u+edge} 0
 + 70u 0 {70u+edge} 1 110u 1 {110u+edge} 0
-+ 120u 0 {120u+edge} 1 130u 1 {130u+edge} 0
-+ 170u 0 {170u+edge} 1 210u 1 {210u+edge} 0)
++ 120u 0 {120u+edge} 1 160u 1 {160u+edge} 0
++ 170u 0 {170u+edge} 1 180u 1 {180u+edge} 0)
 brf srcv 0 v = {amp}*v(env)*sin(2*pi*{fc}*time)
 rsrc srcv src 50
 xmatch src rfin 0 lahra_lmatch
@@ -53,7 +54,7 @@ if vg_start < 0.1
 end
 
 let dpeak = v(xdut.op) - v(xdut.on)
-meas tran vpeak max dpeak from=20u to=60u
+meas tran vpeak max dpeak from=70u to=110u
 let peak_mv = vpeak*1e3
 echo "detector_peak_mv = $&peak_mv"
 
