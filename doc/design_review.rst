@@ -292,9 +292,9 @@ Found after landing
      - offset, listed at fs_cold.
    * - L-3
      - serious
-     - Start-up took 11.19 ms at tt, 0.65 V, 70 C: after start the strong side overshoots and the weak side alone returns it.
-     - The weak side's start-up boost held 1 to 6 ms after start by a second timer.
-     - startup_tt_hot, listed: detector gates rest 1.10 mV off vg at 70 C.
+     - Start-up took 11.19 ms at tt, 0.65 V, 70 C: strong-side overshoot, then the weak side alone.
+     - Weak side's boost held after start by a second timer; a narrower element replica holds detector gates near vg at 70 C.
+     - startup_tt_hot, make crossings_startup.
 
 Changes after review
 --------------------

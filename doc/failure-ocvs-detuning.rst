@@ -49,3 +49,5 @@ number  change                                                          worst co
 ======  ==============================================================  ===========================
 
 In all three, ff_hot's detector converts least per nW because its R0 is lowest (150 kOhm), and ss_cold loses most in the match, whose narrow resonance the high capacitor corner detunes. The detector itself gives 0.687 and 0.677 mV/nW there, under the limit before any coupling loss, so the next step is in the detector or the match: a higher R0 at ff_hot (which lengthens the fall at the cold corners) or a lower loaded Q at rfin.
+
+With the element replica narrowed to hold the detector gates near vg at 70 C and the follower sink at W 0.99 (doc/failure-startup-overshoot.rst), R0 rose by about 1 % and the gates sit closer to vg: `signoff sim` of the ocvs bench on that drawn circuit gives 0.830, 0.652, 0.678, 1.227 and 0.902 mV/nW at tt, ss_cold, ff_hot, sf_cold and fs_cold, and the detector itself 0.684 at ss_cold and 0.725 at ff_hot. ff_hot's detector now clears the limit, and the coupling takes it back under; ss_cold still misses before the coupling. These changes were made for start-up and are not counted as attempts here.

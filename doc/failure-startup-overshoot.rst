@@ -84,4 +84,17 @@ Drawn, with C37 in the free place of the timer's column and td on the track near
 Detector gates at 70 C
 ----------------------
 
-The bench also waits until every coupled detector gate is within 1 mV of vg. At 70 C with typical and slow process the gates rest 1.04 to 2.03 mV under vg at 20 ms (1.10 mV at tt, 0.65 V), a level that no longer moves, so the bench reads 20 ms there and startup_tt_hot is missed; with fast process they rest 0.53 and 0.59 mV under vg. On a copy of the extracted netlist of commit 648b51c with the junctions of the gate bias elements' nfets (W 2, L 0.5) and of their control replica taken out, the offset at tt, 0.65 V, 70 C is 0.29 mV instead of 1.10 mV, so the leakage of those junctions at 70 C, against the few pA that the elements carry, sets it. Narrower element nfets shrink the junctions and the element current alike, so the element and its replica have to change together. One trial, on a copy of the extracted netlist of commit ada1819 with the eleven element nfets and the twenty control-replica nfets at W 0.42 instead of W 2 (same length, same ratio): the gates rest 0.64 mV under vg at tt, 0.65 V, 70 C (startup 4.47 ms, met) and 0.61 mV at 0.55 V (4.09 ms), but still 1.17 and 1.05 mV at ss with 0.65 and 0.55 V and 70 C. It was not drawn, and R0, OCVS and the bursts were not run on it.
+With the overshoot returned, the bench still read 20 ms at tt, 0.65 V and 70 C, because it also waits until every coupled detector gate is within 1 mV of vg, and there the gates rested 1.10 mV under vg at 20 ms, a level that no longer moved. With typical and slow process at 70 C they rested 1.04 to 2.03 mV under vg, with fast process 0.53 and 0.59 mV (startup bench at the twelve crossings, commit ada1819).
+
+Cause: junction leakage at 70 C against the few pA of the gate bias elements. Each element is an nfet_01v8_lvt (W 2, L 0.5) and a pfet_01v8_lvt in series, and the nfet's diffusion on the gate (positive chain) or on the element's middle node (negative chain, with the start switch's nfet) leaks to the substrate; the pfet's diffusions sit in a well on vg and leak almost nothing. On a copy of the extracted netlist of commit 648b51c with the junctions of the element nfets and of their control replica taken out, the offset at tt, 0.65 V, 70 C was 0.29 mV instead of 1.10 mV. Where the replica sets ctln, each element passes a fixed share of the replica's current, whatever its width. At the cold corners ctln sits at the rail instead (549.9 mV at fs_cold with a 550 mV rail), and there the element's own width sets how fast the gates settle after start.
+
+Attempts (gate offset at 20 ms in mV at tt, 0.65 V, 70 C and at ss, 0.65 V, 70 C, and start-up in ms where run; the startup bench's deck on copies of the extracted netlist unless drawn):
+
+- Element nfets and their replica at W 0.42 instead of W 2, same ratio: 0.64 and 1.17 mV, the second still over 1 mV (commit ada1819, not drawn).
+- The same, with ten replica devices a side instead of twenty, so that each element passes twice the current, and the follower sink M15 at W 0.99: drawn, DRC and LVS clean, 0.33 and 0.60 mV, but start-up at ss_cold took 11.40 ms and fs_cold read 20 ms, with the gates 3.66 mV off vg at 20 ms there: with ctln at the rail the narrow elements settle the gates about five times more slowly. Reverted.
+- Element and replica at W 1 and at W 0.84 with ten replica devices: fs_cold 12.36 and 14.83 ms. Element and replica at W 2 with ten replica devices: 0.63 and 1.15 mV.
+- Kept: elements unchanged at W 2, the twenty replica nfets at W 0.5, a quarter of the element's width, so that where the replica sets ctln each element passes four times the share it passed before. With ctln at the rail the elements conduct as before.
+
+The gates now rest closer to vg at 70 C, so the chain devices conduct more there: with the narrower replica alone R0 fell from 150.57 to 149.75 kOhm at ff_hot, under its lower limit of 150 (the detector's r0 bench on a copy of the extracted detector; 294.26 kOhm at ss_cold, 200.64 at tt). The follower sink M15 is now five devices of W 0.99 instead of W 1, 1 % less current, which raises R0 by about 1 % at every corner.
+
+Drawn, DRC and LVS clean, on the extracted core (`signoff sim` of the startup bench): the gates rest 0.31 mV under vg at tt, 0.65 V, 70 C and at most 0.59 mV (slow process, 0.65 V, 70 C) at the twelve crossings, and start-up takes 4.47 ms at tt, 0.65 V, 70 C, 3.18, 5.38, 4.15, 4.65 and 7.08 ms at the five corners and 2.28 to 5.38 ms at the twelve crossings. r0_chain reads 151.02 kOhm at ff_hot and 297.58 kOhm at ss_cold (the detector's own configuration), 0.7 % and 0.8 % inside its window.

@@ -54,4 +54,4 @@ The amplifier was returned to the circuit of commit 5aaef20. A fix must clamp wi
 State
 -----
 
-`make recovery` on the present circuit, with the trim cap M17 at W 24 (doc/runs/recovery.txt, extracted core), reads full scale, over 20 mV, at every corner 2, 10 and 20 ms after a -20 dBm pulse, with C_B 101 to 558 mV above its settled level, so the receiver is deaf for longer than 20 ms, the last read, and C_B, wound toward the rail, comes back only on the servo's weak side. After a -30 dBm pulse the reads at 2, 10 and 20 ms are 3.23, 2.95 and 2.75 mV at tt, falling, with C_B 26.5 mV above its settled level at its peak; 5.54, 5.53 and 5.53 mV at ss_cold; 4.79, 4.80 and 4.80 mV at sf_cold; 6.15, 3.10 and 1.03 mV at fs_cold, where the last read is below the 1.1 mV floor of the threshold window; and at ff_hot the comparator is held high at all three reads. No bench reads later than 20 ms, so whether the falling tt threshold leaves its window later was not run; on the circuit before the trim cap was doubled a -30 dBm pulse wound C_B to the rail at tt (599.7 mV in the recovery record run on the circuit of commit 5aaef20). The recovery rows live in runs/lahra_long.toml and stand in signoff/pending, and `make recovery_burst`, the 0110 check against the real case, has not been run to its end: a start on attempt 3's circuit was stopped when that attempt was dropped. The rows run outside CI until a fix lands, because ten runs of about 9 CPU minutes would take CI past the hour it is already over.
+`make recovery` on the present circuit, with the trim cap M17 at W 24 and the narrower detector element replica of doc/failure-startup-overshoot.rst (doc/runs/recovery.txt, extracted core), reads full scale, over 20 mV, at every corner 2, 10 and 20 ms after a -20 dBm pulse, with C_B 101 to 558 mV above its settled level, so the receiver is deaf for longer than 20 ms, the last read, and C_B, wound toward the rail, comes back only on the servo's weak side. After a -30 dBm pulse the reads at 2, 10 and 20 ms are 3.23, 2.94 and 2.72 mV at tt, falling, with C_B 26.8 mV above its settled level at its peak; 5.54, 5.53 and 5.53 mV at ss_cold; 4.79, 4.80 and 4.81 mV at sf_cold; 6.21, 3.02 and 0.77 mV at fs_cold, where the last read is below the 1.1 mV floor of the threshold window; and at ff_hot the comparator is held high at all three reads. No bench reads later than 20 ms, so whether the falling tt threshold leaves its window later was not run; on the circuit before the trim cap was doubled a -30 dBm pulse wound C_B to the rail at tt (599.7 mV in the recovery record run on the circuit of commit 5aaef20). The recovery rows live in runs/lahra_long.toml and stand in signoff/pending, and `make recovery_burst`, the 0110 check against the real case, has not been run to its end: a start on attempt 3's circuit was stopped when that attempt was dropped. The rows run outside CI until a fix lands, because ten runs of about 9 CPU minutes would take CI past the hour it is already over.

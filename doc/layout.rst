@@ -68,7 +68,7 @@ KLayout DRC (sky130A_mr)    no violation        no violation        no violation
 LVS (netgen)                match               match               match
 size                        168.8 x 90.8 um     253.4 x 288.4 um    212.1 x 134.4 um
 area                        15,327 um2          73,069 um2          28,510 um2
-extracted wiring            964 fF              3,459 fF            906 fF
+extracted wiring            962 fF              3,459 fF            906 fF
 ==========================  ==================  ==================  ==================
 
 Each block has one row on a bench that holds it alone. The benches take vbias (and for the amplifier vcm) from copies of the reference and of the vcm replica in lahra_fbbias, made of kit devices in the deck, so that the bias follows the corners as in the receiver.

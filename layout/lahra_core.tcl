@@ -12,11 +12,11 @@ array set size {
   follower {nfet_03v3_nvt 0.42 0.9 1}
   M13 {pfet_01v8_lvt 0.95 8 1}
   M14 {nfet_01v8_lvt 1 4 1}
-  M15 {nfet_01v8_lvt 1 4 5}
+  M15 {nfet_01v8_lvt 0.99 4 5}
   M27 {pfet_01v8_lvt 0.42 1 1}
   M28 {nfet_01v8_lvt 0.42 1 1}
   M29 {pfet_01v8_lvt 0.42 20 1}
-  M30 {nfet_01v8_lvt 2 0.5 20}
+  M30 {nfet_01v8_lvt 0.5 0.5 20}
   M31 {nfet_01v8_lvt 0.42 1 1}
   M32 {pfet_01v8 0.42 1 1}
   M33 {pfet_01v8_lvt 0.42 1 1}

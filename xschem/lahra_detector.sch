@@ -24,12 +24,12 @@ C {lab_pin.sym} -20 -420 0 0 {name=l6 lab=vg}
 C {lab_pin.sym} 20 -390 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -420 0 1 {name=l8 lab=vss}
 T {vg: lvt gate-source voltage, highest where the natives need most drive} 40 -385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -420 0 0 {name=M15 L=4 W=1 nf=1 mult=5 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -420 0 0 {name=M15 L=4 W=0.99 nf=1 mult=5 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -450 0 1 {name=l9 lab=vdet}
 C {lab_pin.sym} 280 -420 0 0 {name=l10 lab=vg}
 C {lab_pin.sym} 320 -390 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 320 -420 0 1 {name=l12 lab=vss}
-T {follower sink, five copies of M14, about 4 nA} 340 -385 0 0 0.2 0.2 {}
+T {follower sink, five copies of M14 at W 0.99, about 4 nA; the 1 % less current centres R0 in its window} 340 -385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 -560 0 0 {name=M16 L=0.9 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 920 -590 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 -560 0 0 {name=l14 lab=vg}
@@ -114,12 +114,12 @@ C {lab_pin.sym} 280 -80 0 0 {name=l66 lab=vbias}
 C {lab_pin.sym} 320 -50 0 1 {name=l67 lab=ctln}
 C {lab_pin.sym} 320 -80 0 1 {name=l68 lab=vdd}
 T {about 70 pA at tt, the unit over 200} 340 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 60 0 0 {name=M30 L=0.5 W=2 nf=1 mult=20 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 60 0 0 {name=M30 L=0.5 W=0.5 nf=1 mult=20 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l69 lab=ctln}
 C {lab_pin.sym} 280 60 0 0 {name=l70 lab=ctln}
 C {lab_pin.sym} 320 90 0 1 {name=l71 lab=rn}
 C {lab_pin.sym} 320 60 0 1 {name=l72 lab=vss}
-T {20 copies of the element nmos: a few pA in each element} 340 95 0 0 0.2 0.2 {}
+T {20 copies of the element nmos at a quarter of its width: each element passes a fifth of the replica's current, well above its junctions' leakage at 70 C} 340 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=M31 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l73 lab=rn}
 C {lab_pin.sym} 280 200 0 0 {name=l74 lab=startb}
