@@ -64,7 +64,7 @@ First review
      - moderate
      - The 433.92 MHz burst costs tens of minutes a run.
      - Burst starts from a settled operating point and saves only measured nodes, faults aim at short benches, every bench sets its minutes.
-     - CPU time of each bench and the CI wall time are reported in the README, from the CI run of commit d972e67: 69.9 to 74.5 minutes a burst run with eight runs at once and 6255 s for the whole run. The burst leaves the step to the truncation control with pacers in the pulses (doc/failure-burst-run-time.rst). CI misses its 30-minute aim, which is listed (ci_time in signoff/pending).
+     - CPU time of each bench and the CI wall time are reported in the README, from the .ci/run of commit 8050dee: 87.9 to 95.8 minutes a burst run with six at once and 5893 s for the whole run. The burst sends 0110 and leaves the step to the truncation control with pacers in the pulses (doc/failure-burst-run-time.rst). CI misses its 30-minute aim, which is listed (ci_time in signoff/pending).
    * - DR-11
      - moderate
      - rst_n keyed to the receiver rail alone lets the correlator start unreset.

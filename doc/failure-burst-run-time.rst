@@ -233,3 +233,5 @@ Pattern 0110
 The .ci/run of commit 387d51c on this machine stopped all six burst runs at the bench's 100 minutes, after about 94 CPU-minutes each, and the CI run of commit fbdf379 failed after 6088 s with its spec check failed (the part of its output on record shows only its listed rows, not the burst runs). The locked burst rows ask for a one after a one, a zero after a one and a one after a zero, which 0110 holds as well as 1101 (the plan names both). 0110 has 100 us of carrier against 130 us, with the same gaps after each symbol, so the bench now sends 0110, and its detector peak is read over the first one (70 to 110 us). The zero now comes first, after the 20 us lead-in, and the symbol after the zero is the one that 1101 sent last.
 
 One run at sf_cold and -45 dBm (`signoff sim signoff/lahra.toml burst --corner sf_cold --at pin_dbm=-45 -j 1` on the circuit of commit fbdf379) decoded all four symbols with no stray clock edge and took 77.9 CPU-minutes and 83.4 minutes of wall time, with up to eight other ngspice runs on the machine for most of it (the ocvs, model and recovery records), against about 94 to 101 CPU-minutes for 1101 in the runs above. Its rx_clk edges came at 39.93, 119.55, 169.39 and 189.33 us: the one after the zero has its edge 0.45 us before its window closes at 120 us, and the one after the one 0.62 us before 170 us. The saving is about a fifth, less than the carrier's share, and CI stays over an hour (ci_time in signoff/pending).
+
+In the `.ci/run` of commit 8050dee in a fresh clone on this machine, which also carries the detector's narrower element replica, the six burst runs took 87.9 (ff_hot), 88.6 (sf_cold), 91.2 (fs_cold), 92.1 (ss_cold), 95.1 (tt at -48 dBm) and 95.8 minutes (tt at -45 dBm) of wall time with six at once on eight cores, read from the run folders' file times; every burst row was met, and the run ended with exit 0 after 5893 s. That is 4 to 12 minutes inside the bench's limit. Merging the extracted netlist's parallel fingers into one instance each (mult = m = N), which saved 23 % in the probe above, would take the detector from 186 to 105 instances, the amplifier from 30 to 23 and the feedback bias from 86 to 84 (a script run on their extracted netlists, not committed), but it was not used: it redraws every mismatch sample of the offset row, which is met at ss_cold by 0.03 mV, and no CI run could follow it here.

@@ -30,53 +30,53 @@ A symbol lasts 50 us. A one is a 40 us carrier pulse followed by a 10 us gap, a 
 
 ## Results
 
-The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The circuit now has the trim cap M17 at W 24 (doc/failure-offset-spread.rst) and the weak side's start-up boost held by a second timer (doc/failure-startup-overshoot.rst). On this circuit (commit ada1819) `signoff sim` of the offset, startup, servo, idle, noise and amplifier benches at the five corners gave the noise, offset, startup, servo and idle rows below, `make model_plots` the sensitivity and model_agreement rows (doc/runs/model.txt), and burst runs at ss_cold and sf_cold (`signoff sim` through runs/lahra_long.toml on the circuit of commit 0619730, which differs from it only in the start-up timer, idle after start) the burst figures at those two corners. ocvs comes from the spec check of a `.ci/run` of commit 387d51c in a fresh clone on this machine, which also gave every other figure of this table except the bursts to the digits shown; its six burst runs were stopped at the bench's 100 minutes (ci_time in signoff/pending). The other burst figures come from the CI run of commit e032140 (`.ci/run` in a fresh clone, exit 0 after 4626 s), whose circuit had M17 at W 12 and no second timer. The logic and flow rows come from `signoff sim` of the logic and flow benches on commit 8290ded. Rows marked pending stand in signoff/pending with their reason. doc/datasheet.rst gives every figure with its mark.
+The detector, amplifier and feedback bias are simulated as extracted from their layouts by Magic (capacitance only), and the decoder and level shifters as schematics (xschem netlists with estimated wire loads). The circuit now has the trim cap M17 at W 24 (doc/failure-offset-spread.rst), the weak side's start-up boost held by a second timer, and the detector's element replica at a quarter of the element's width (doc/failure-startup-overshoot.rst). Every figure of the table below comes from the spec check of a `.ci/run` of commit 8050dee in a fresh clone on this machine (empty HOME, exit 0 after 5893 s), except the recovery rows, from `make recovery` on the same circuit (doc/runs/recovery.txt, outside CI), and the logic and flow rows, which come from `signoff sim` of the logic and flow benches on commit 8290ded and equal that run's. The burst bench sends the pattern 0110 (doc/failure-burst-run-time.rst). Rows marked pending stand in signoff/pending with their reason. doc/datasheet.rst gives every figure with its mark.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|---|
 | burst_tt, symbols at -48 dBm | 4 | 4 | | | | | met |
-| burst, symbols at -45 dBm | 4 | 4 | 4 | 4 | 4 | 4 | met; at sf_cold the first one's rx_clk edge comes at 69.66 us, only about 0.35 us before its window closes (burst run at sf_cold, doc/failure-offset-spread.rst) |
+| burst, symbols at -45 dBm | 4 | 4 | 4 | 4 | 4 | 4 | met; at sf_cold the rx_clk edge of the one after the zero comes at 119.60 us, only 0.41 us before its window closes |
 | burst_clean, stray clock edges at -45 dBm | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | recovery after one -20 dBm pulse, threshold read at 2, 10 and 20 ms, mV (project, outside CI) | 1.1 to 8 | over 20 | over 20 | over 20 | over 20 | over 20 | pending after three attempts: deaf for longer than 20 ms, the last read (`make recovery` on the present circuit, doc/failure-strong-pulse-recovery.rst) |
-| recovery after one -30 dBm pulse, mV (project, outside CI) | 1.1 to 8 | 3.2 to 2.7, falling | 5.5 | held high | 4.8 | 6.2 to 1.0 | pending: ff_hot deaf, fs_cold under the window at 20 ms |
-| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.821 | 0.645 | 0.644 | 1.220 | 0.874 | pending after three attempts (spec check of the .ci/run of commit 387d51c, doc/failure-ocvs-detuning.rst) |
-| noise, uV rms | <= 200 | 144.0 | 160.4 | 139.8 | 165.2 | 138.7 | met, 34.8 uV margin at sf_cold |
+| recovery after one -30 dBm pulse, mV (project, outside CI) | 1.1 to 8 | 3.2 to 2.7, falling | 5.5 | held high | 4.8 | 6.2 to 0.8 | pending: ff_hot deaf, fs_cold under the window at 20 ms |
+| ocvs, mV/nW at -60 dBm | >= 0.7 | 0.830 | 0.652 | 0.678 | 1.227 | 0.902 | pending after three attempts (doc/failure-ocvs-detuning.rst) |
+| noise, uV rms | <= 200 | 144.3 | 160.8 | 139.9 | 165.5 | 138.9 | met, 34.5 uV margin at sf_cold |
 | offset, mean + 3 sigma over 30 seeds at each corner, mV | within 8 | 6.55 | 7.97 | 6.13 | 6.92 | 14.38 | pending at fs_cold after four attempts, whose best, 5.59 mV, slowed the comparator's release at sf_cold by 2.3 us; met at ss_cold by only 0.03 mV (doc/failure-offset-spread.rst) |
 | offset_minimum (project), mV | >= 1.1 | 2.16 | | | | | met |
 | offset_corners (project), no mismatch, mV | 1.1 to 8 | 3.70 | 5.45 | 3.11 | 4.71 | 6.36 | met |
-| startup, ms | <= 10 | 3.18 | 5.32 | 4.15 | 5.03 | 7.08 | met, 2.92 ms margin at fs_cold; 2.88 to 3.94 ms over ten mismatch seeds at tt (doc/failure-startup-overshoot.rst) |
-| startup_tt_hot (project), ms, tt at 0.65 V and 70 C | <= 10 | 20 | | | | | pending: vout settles in 4.47 ms, but the detector gates rest 1.10 mV under vg against the bench's 1 mV, so the bench reads 20 ms |
+| startup, ms | <= 10 | 3.18 | 5.38 | 4.15 | 4.65 | 7.08 | met, 2.92 ms margin at fs_cold; 2.88 to 3.93 ms over ten mismatch seeds at tt and 2.28 to 5.38 ms at the twelve start-up crossings (doc/runs.rst) |
+| startup_tt_hot (project), ms, tt at 0.65 V and 70 C | <= 10 | 4.47 | | | | | met; the detector gates rest 0.31 mV under vg at 20 ms (doc/failure-startup-overshoot.rst) |
 | servo_stability, degrees | >= 45 | 78.9 | 85.3 | 90.2 | 80.7 | 90.4 | met |
 | idle_power, nW | <= 150 | 123.7 | | | | | met |
 | idle_power_stretch, nW | <= 80 | 123.7 | | | | | missed (stretch) |
 | idle_power_corners (project), nW | <= 200 | 123.7 | 87.3 | 198.4 | 75.3 | 112.8 | met, 1.6 nW (0.8 %) margin at ff_hot with the decoder's data latch low; 203.4 nW with it high (idle_data_high, pending) |
-| sensitivity, dBm at BER 1e-3 (model) | <= -48 | -52.56 | -50.05 | -50.13 | -53.50 | -50.25 | met, 2.05 dB margin at ss_cold, for the threshold without mismatch; the locked row asks for the threshold at mean + 3 sigma, which the model bench does not take yet (pending) |
-| sensitivity_stretch, dBm (model) | <= -52 | -52.56 | -50.05 | -50.13 | -53.50 | -50.25 | met at tt and sf_cold only (stretch) |
-| model_agreement, peak error for a -50 dBm symbol, % | <= 15 | 1.97 | 4.68 | 7.94 | 2.44 | 6.15 | met |
+| sensitivity, dBm at BER 1e-3 (model) | <= -48 | -52.60 | -50.11 | -50.31 | -53.54 | -50.34 | met, 2.11 dB margin at ss_cold, for the threshold without mismatch; the locked row asks for the threshold at mean + 3 sigma, which the model bench does not take yet (pending) |
+| sensitivity_stretch, dBm (model) | <= -52 | -52.60 | -50.11 | -50.31 | -53.54 | -50.34 | met at tt and sf_cold only (stretch) |
+| model_agreement, peak error for a -50 dBm symbol, % | <= 15 | 2.23 | 4.34 | 10.38 | 2.03 | 5.97 | met, 4.6 % margin at ff_hot |
 | logic_bench, failures (RTL, Icarus) | 0 | 0 | | | | | met |
 | flow_setup, worst of slow and fast, ns | >= 0 | 7.31 | | | | | met |
 | flow_hold, worst of slow and fast, ns | >= 0 | 0.219 | | | | | met |
 | flow_violations (routing DRC, antenna, unrouted) | 0 | 0 | | | | | met |
 
-Each drawn block also has its own configuration of kind analog, with zero DRC errors in Magic and in the kit's KLayout deck, an LVS match, and one short row on the block alone (extracted; the detector and amplifier from the CI run of commit e032140, unchanged since, and the feedback bias from a signoff run of its configuration on the present circuit):
+Each drawn block also has its own configuration of kind analog, with zero DRC errors in Magic and in the kit's KLayout deck, an LVS match, and one short row on the block alone (extracted; all three from the `.ci/run` of commit 8050dee):
 
 | configuration | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | verdict |
 |---|---|---|---|---|---|---|---|---|
-| lahra_detector | r0_chain, kOhm | 150 to 300 | 200.5 | 294.2 | 150.6 | 268.9 | 209.9 | PASS, 0.57 kOhm (0.4 %) margin at ff_hot |
-| lahra_fbbias | start_window, ms | 1 to 4 | 2.39 | 3.86 | 1.40 | 3.16 | 2.19 | PASS (signoff run on the present circuit), 0.14 ms margin at ss_cold |
+| lahra_detector | r0_chain, kOhm | 150 to 300 | 202.7 | 297.6 | 151.0 | 271.7 | 212.3 | PASS, 1.02 kOhm (0.7 %) margin at ff_hot and 2.42 kOhm (0.8 %) at ss_cold |
+| lahra_fbbias | start_window, ms | 1 to 4 | 2.39 | 3.86 | 1.40 | 3.16 | 2.19 | PASS, 0.14 ms (3.5 %) margin at ss_cold |
 | lahra_bbamp | amp_noise, uV rms | <= 150 | 107.1 | 116.5 | 104.4 | 122.2 | 107.9 | PASS |
 
-The burst runs give these further figures at -45 dBm (and at tt at -48 dBm); the ss_cold and sf_cold columns are from the burst runs on the circuit of commit 0619730, the others from the CI run of commit e032140:
+The burst runs of that CI run give these further figures at -45 dBm (and at tt at -48 dBm):
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_cold | tt, -48 dBm |
 |---|---|---|---|---|---|---|
-| detector peak in the first pulse, mV | 24.4 | 19.1 | 20.2 | 35.6 | 25.4 | 12.6 |
-| data decision after a pulse starts, us | 23.60 to 23.73 | 30.44 to 30.81 | 18.56 to 18.64 | 25.72 to 26.31 | 23.11 to 23.22 | 23.63 to 23.78 |
-| shortest comparator pulse of a one, us | 43.6 | 43.7 | 40.9 | 45.2 | 41.9 | 42.4 |
-| longest comparator pulse of a zero, us | 13.7 | 13.8 | 11.1 | 15.8 | 12.0 | 12.4 |
-| shortest hold at the flop, us | 6.23 | 7.16 | 7.40 | 4.44 | 8.18 | 7.29 |
+| detector peak in the first one, mV | 24.6 | 19.2 | 20.3 | 35.0 | 25.3 | 12.6 |
+| data decision after a pulse starts, us | 23.59 to 23.72 | 30.47 to 30.76 | 18.56 to 18.65 | 25.73 to 26.29 | 23.12 to 23.21 | 23.64 to 23.78 |
+| shortest comparator pulse of a one, us | 44.0 | 44.0 | 41.9 | 45.5 | 42.4 | 42.6 |
+| longest comparator pulse of a zero, us | 14.3 | 14.3 | 13.0 | 15.9 | 12.8 | 12.8 |
+| shortest hold at the flop, us | 5.80 | 7.31 | 6.93 | 4.56 | 8.19 | 7.24 |
 
-The decision window is 17 to 35 us, so ss_cold decides 4.19 us inside its end and ff_hot 1.56 us inside its start. The burst's peaks read about 2 mV under those of a 0.03 ns step at tt and ss_cold (doc/failure-burst-run-time.rst). At ff_hot the measurement script found no rx_data crossing after one falling data_lv crossing, at 72.1 us, and so printed no shifter delay there; at the bench's step in the gaps (up to 10 ns) a 20 ns shifter delay is not resolved reliably. The planted faults are caught: tests/faults/replica_skew_reversed.patch by offset_minimum, tests/faults/comparator_pulldown_wide.patch (the comparator's pull-down entered three times too wide, which nearly doubles the threshold at tt) by offset_corners, whose threshold without mismatch then reads 6.89 to 10.02 mV against 3.11 to 6.36 mV, over the limit of 8 mV at fs_cold (`signoff sim` of the offset bench on a patched copy of the present circuit), tests/faults/correlator_error_compare.patch (an off-by-one in the correlator's error compare) by logic_bench, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (seeds, -20 dBm, crossings, currents) are recorded under doc/runs/ and described in doc/runs.rst.
+The decision window is 17 to 35 us, so ss_cold decides 4.24 us inside its end and ff_hot 1.56 us inside its start. The burst's peaks read about 2 mV under those of a 0.03 ns step at tt and ss_cold (doc/failure-burst-run-time.rst). At ff_hot the measurement script found no rx_data crossing after one falling data_lv crossing, at 171.9 us, and so printed no shifter delay there; at the bench's step in the gaps (up to 10 ns) a 20 ns shifter delay is not resolved reliably. The planted faults are caught (faults check of that CI run, 35 s): tests/faults/replica_skew_reversed.patch by offset_minimum, tests/faults/comparator_pulldown_wide.patch (the comparator's pull-down entered three times too wide, which nearly doubles the threshold at tt) by offset_corners, whose threshold without mismatch then reads 6.89 to 10.02 mV against 3.11 to 6.36 mV, over the limit of 8 mV at fs_cold (`signoff sim` of the offset bench on a patched copy of the present circuit), tests/faults/correlator_error_compare.patch (an off-by-one in the correlator's error compare) by logic_bench, and one layout fault a drawn block by that block's own row (doc/layout.rst). Runs outside CI (seeds, -20 dBm, crossings, currents) are recorded under doc/runs/ and described in doc/runs.rst.
 
 ## Tools
 
@@ -116,21 +116,21 @@ The project needs, on the PATH: xschem, Magic, ngspice, Icarus Verilog (iverilog
 
 ## Run times
 
-Wall time of one run in the CI run of commit d972e67, in which up to eight single-threaded ngspice runs share the machine's eight cores. ngspice does not log its CPU time in these decks; ps read each burst run's CPU time within 20 s of its wall time at 69.5 minutes, so a run's wall time is close to its CPU time:
+Wall time of one run in the `.ci/run` of commit 8050dee in a fresh clone on this machine, in which up to eight single-threaded ngspice runs share the machine's eight cores, read from the run folders' file times and from ps. A burst run's CPU time stayed within about 6 % of its wall time (ps read 82.5 CPU-minutes at 87.5 minutes of wall time).
 
 | bench | time of one run |
 |---|---|
-| burst (235 us, truncation control with step pacers, KLU) on the extracted core | 69.9 minutes at ss_cold, 71.9 at ff_hot, 72.5 at tt at -48 dBm, 73.2 at fs_cold, 74.2 at tt at -45 dBm and 74.5 at sf_cold |
-| ocvs (12 us at 0.1 ns steps) | 653 to 757 s, as ngspice logs it |
-| recovery (10 us of carrier, then 20.6 ms of baseband at steps of at most 1 us), outside CI | about 9 CPU-minutes a run: 92 CPU-minutes for ten runs at -20 and -30 dBm (`time` of `signoff sim`, six at once beside other runs) |
+| burst (235 us, pattern 0110 with 100 us of carrier, truncation control with step pacers, KLU) on the extracted core | 87.9 minutes at ff_hot, 88.6 at sf_cold, 91.2 at fs_cold, 92.1 at ss_cold, 95.1 at tt at -48 dBm and 95.8 at tt at -45 dBm, against the bench's 100-minute limit (one run at sf_cold with fewer runs beside it: 77.9 CPU-minutes) |
+| ocvs (12 us at 0.1 ns steps) | 805 to 933 s, as ngspice logs it |
+| recovery (10 us of carrier, then 20.6 ms of baseband at steps of at most 1 us), outside CI | about 12 CPU-minutes a run: 125 CPU-minutes for ten runs at -20 and -30 dBm (`time` of `make recovery`, six at once beside other runs) |
 | startup (20 ms) | 9 to 12 s; six runs in CI (the five corners and startup_tt_hot) |
 | noise, idle, servo, offset (one seed) | 1 to 4 s each |
 | offset (30 seeds at each of the five corners) | 298 CPU-s and 45 s wall on eight cores for the 150 seeds and five nominal runs (`time` of a signoff run of this row alone); 6 minutes 38 s of CPU time for it together with the servo, idle, noise and amplifier benches at the five corners (`time` of `signoff sim`) |
-| model (block runs, detector staircase, -50 dBm symbol, packet transient) | 551 to 589 CPU-s a corner, as the bench prints for its runs (591 to 626 in `make model_plots` on commit 8bd3bad, five at once); the bench runs the staircase, the symbol and the block runs at once, each in a folder of its own, and at ss_cold took 344 s of wall time for 702 CPU-s (`time` of `signoff sim` on the M17 variant of doc/failure-offset-spread.rst, beside three burst runs; the present circuit's bench took 646 CPU-s there when it ran its runs one after another) |
+| model (block runs, detector staircase, -50 dBm symbol, packet transient) | 739 to 795 CPU-s a corner, as the bench prints for its runs beside the burst runs; the bench runs the staircase, the symbol and the block runs at once, each in a folder of its own |
 | logic (Icarus) | about 2 s |
 | flow (RTL to routed correlator, two cores) | 85 s wall; one trial run outside CI, timed with /usr/bin/time, took 105 s wall and 140 CPU-s |
 | each analog configuration (DRC, LVS, extraction, its row at five corners, its fault) | 18 to 41 s, the sum of its checks' times |
 
-`make` runs one burst, at tt and -48 dBm, which took 72.5 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. A `.ci/run` of commit 387d51c in a fresh clone on this machine read ERROR in its spec check (6006 s): signoff stopped all six burst runs at the bench's 100 minutes, each after about 94 CPU-minutes with six at once, and the run ended after about 101 minutes with exit 2, so on a machine this slow CI cannot pass until the burst run is shorter (ci_time in signoff/pending). Its faults check took 40 s. `.ci/run` prints its own wall time as its last line when `make test` passes: 6255 s (104 minutes) in that run, of which the spec check took 4478 s and the faults check 1666 s. The faults check of that run reran the sensitivity row for the planted comparator fault, five model runs that signoff ran two at a time, about 28 minutes; that fault is now judged by offset_corners, five offset runs of a few seconds each. The specification aims at 30 minutes, the six burst runs alone take 70 to 75 minutes on eight cores, and the run is 16 minutes inside the 120-minute limit, so on a machine with fewer cores CI would exceed it (doc/failure-burst-run-time.rst).
+`make` runs one burst, at tt and -48 dBm, which took 95.1 minutes in that CI run with the machine shared (it was not timed alone), and then prints each rx_clk edge with its rx_data bit and the burst figures. That `.ci/run` ended with exit 0 after 5893 s (98 minutes): its spec check took 5756 s, almost all of it the six burst runs, its faults check 35 s and the three analog configurations passed. The burst runs ended 4 to 12 minutes inside the bench's 100-minute limit, so a machine slightly slower than this one would stop them, as the .ci/run of commit 387d51c with the pattern 1101 did (all six stopped at 100 minutes after about 94 CPU-minutes each). The specification aims at 30 minutes, and CI takes more than three times that (ci_time in signoff/pending, doc/failure-burst-run-time.rst).
 
 Outside CI, `make seeds_burst RECORD_JOBS=11` runs the -48 dBm burst without mismatch and over ten seeds, eleven runs at once; on commit b90e643 they took 112 to 117 minutes of wall time on the eight cores (doc/runs.rst). With the default RECORD_JOBS of 4 it runs in three waves (not timed).
