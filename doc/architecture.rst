@@ -136,7 +136,7 @@ As built
 
 The blocks were built to the changed plan with the departures below. They are the state that the second review read.
 
-Detector. vg is the gate-source voltage of a diode-connected nfet_01v8_lvt (W 1 um, L 4 um) fed about 0.8 nA from the reference. The follower that drives vdet is a stack of eleven natives in series, each of a chain device's size, over a sink of five copies of the vg diode at W 0.99 um (about 4 nA; the 1 % less current centres R0 in its window). A chain device is four natives in parallel, so it rests at the follower's current density times 44, which sets R0 near 200 kOhm. Each coupled gate has a 151 fF cap_mim_m3_1 to its anode and a bias element to vg made of an nfet_01v8_lvt and a pfet_01v8_lvt (L 0.5 um) in series, whose gates sit on two control lines (ctln, ctlp) from replicas that pass about 70 to 100 pA at tt. The nmos replica is twenty devices at a quarter of the element nmos's width (W 0.5 um against 2 um) and the pmos replica twenty element pmos, so each element passes several pA, well above the junction leakage of its nmos at 70 C; at the cold corners ctln sits at the rail and the element's own width sets its conduction. The start switch closes on the element's middle node, which stays near vg. The coupling capacitors to rfin are 200 fF, the stage holds 50 fF to vss, and 100 fF at rfin centres the match at ff_hot. The bottom plate of the last gate capacitor of the negative chain sits on the gate, off the output.
+Detector. vg is the gate-source voltage of a diode-connected nfet_01v8_lvt (W 1 um, L 4 um) fed about 0.8 nA from the reference. The follower that drives vdet is a stack of eleven natives in series, each of a chain device's size, over a sink of five copies of the vg diode at W 0.99 um (about 4 nA; the 1 % less current centres R0 in its window). A chain device is four natives in parallel, so it rests at the follower's current density times 44, which sets R0 near 200 kOhm. Each coupled gate has a 151 fF cap_mim_m3_1 to its anode and a bias element to vg made of an nfet_01v8_lvt and a pfet_01v8_lvt (L 0.5 um) in series, whose gates sit on two control lines (ctln, ctlp) from replicas that pass about 70 to 100 pA at tt. The nmos replica is twenty devices at a quarter of the element nmos's width (W 0.5 um against 2 um) and the pmos replica twenty element pmos, so each element passes about a fifth of the nmos replica's current, well above the junction leakage of its nmos at 70 C; at the cold corners ctln sits at the rail and the element's own width sets its conduction. The start switch closes on the element's middle node, which stays near vg. The coupling capacitors to rfin are 200 fF, the stage holds 50 fF to vss, and 100 fF at rfin centres the match at ff_hot. The bottom plate of the last gate capacitor of the negative chain sits on the gate, off the output.
 
 Amplifier. The pair is pfet_01v8_lvt W 40 um, L 1 um (two fingers), with its well on vcm, and the mirror nfet_01v8_lvt W 40 um and W 35 um at L 0.5 um, for 22 to 23 dB of gain (about 16 dB at fs_cold) and an output time constant under 1.3 us. The tail is eleven reference units (about 140 nA at tt). Cs is 3.6 pF a side as two 30 by 30 um units, with the bottom plate on the detector's output, so that only the top plate loads the gate. The gate bias elements are back-to-back pfet_01v8_lvt (W 0.42 um, L 4 um) in an n-well on vcm with their gates on a control line from a replica. The skewed replica's NMOS is a sixteenth of the comparator's, with a limiter of L 8 um, so the servo parks vout 38 to 66 mV above the comparator's trip.
 

@@ -86,7 +86,7 @@ Detector gates at 70 C
 
 With the overshoot returned, the bench still read 20 ms at tt, 0.65 V and 70 C, because it also waits until every coupled detector gate is within 1 mV of vg, and there the gates rested 1.10 mV under vg at 20 ms, a level that no longer moved. With typical and slow process at 70 C they rested 1.04 to 2.03 mV under vg, with fast process 0.53 and 0.59 mV (startup bench at the twelve crossings, commit ada1819).
 
-Cause: junction leakage at 70 C against the few pA of the gate bias elements. Each element is an nfet_01v8_lvt (W 2, L 0.5) and a pfet_01v8_lvt in series, and the nfet's diffusion on the gate (positive chain) or on the element's middle node (negative chain, with the start switch's nfet) leaks to the substrate; the pfet's diffusions sit in a well on vg and leak almost nothing. On a copy of the extracted netlist of commit 648b51c with the junctions of the element nfets and of their control replica taken out, the offset at tt, 0.65 V, 70 C was 0.29 mV instead of 1.10 mV. Where the replica sets ctln, each element passes a fixed share of the replica's current, whatever its width. At the cold corners ctln sits at the rail instead (549.9 mV at fs_cold with a 550 mV rail), and there the element's own width sets how fast the gates settle after start.
+Cause: junction leakage at 70 C against the few pA of the gate bias elements. Each element is an nfet_01v8_lvt (W 2, L 0.5) and a pfet_01v8_lvt in series, and the nfet's diffusions on the gate and the middle node (positive chain) or on the middle node (negative chain), with the start switch's nfet on the middle node of both, leak to the substrate; the pfet's diffusions sit in a well on vg and leak almost nothing. On a copy of the extracted netlist of commit 648b51c with the junctions of the element nfets and of their control replica taken out, the offset at tt, 0.65 V, 70 C was 0.29 mV instead of 1.10 mV. Where the replica sets ctln, each element passes a fixed share of the replica's current, whatever its width. At the cold corners ctln sits at the rail instead (549.9 mV at fs_cold with a 550 mV rail), and there the element's own width sets how fast the gates settle after start.
 
 Attempts (gate offset at 20 ms in mV at tt, 0.65 V, 70 C and at ss, 0.65 V, 70 C, and start-up in ms where run; the startup bench's deck on copies of the extracted netlist unless drawn):
 

@@ -119,7 +119,7 @@ C {lab_pin.sym} 320 30 0 1 {name=l69 lab=ctln}
 C {lab_pin.sym} 280 60 0 0 {name=l70 lab=ctln}
 C {lab_pin.sym} 320 90 0 1 {name=l71 lab=rn}
 C {lab_pin.sym} 320 60 0 1 {name=l72 lab=vss}
-T {20 copies of the element nmos at a quarter of its width: each element passes a fifth of the replica's current, well above its junctions' leakage at 70 C} 340 95 0 0 0.2 0.2 {}
+T {20 copies of the element nmos at a quarter of its width: where the replica sets ctln an element passes about a fifth of its current, well above its junctions' leakage at 70 C} 340 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=M31 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l73 lab=rn}
 C {lab_pin.sym} 280 200 0 0 {name=l74 lab=startb}
