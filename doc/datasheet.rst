@@ -156,7 +156,7 @@ The noise is shaped by the amplifier's response over 100 Hz to 200 kHz, so it re
 
 .. image:: envelope.png
 
-The model's carrier runs use a relative tolerance of 1e-4 to keep the model bench near 10 CPU minutes a corner. Against the ocvs bench's 1e-5 this reads the detector's output low: 0.774 against 0.877 mV/nW at tt, and 0.535 mV/nW at -58 dBm against 0.725 at -60 dBm at ff_hot, so the model's sensitivity errs on the pessimistic side. The transistor symbol is a zero (a 10 us pulse) to keep the bench short. Its peak stands for a one's: in a trial run at tt outside the records, a 40 us one-symbol peaked at 7.800 mV against the zero's 7.801 mV. The staircase's weak step still moves 0.6 % (tt) to 2.0 % (ss_cold, at the bench's 2 % settling limit) between its last two half-microsecond windows, so the fitted S at ss_cold reads up to about 2 % low. At ff_hot the detector's output per power rises from -58 to -46 dBm before it falls, which the square-root law cannot follow, so the model reads that corner's peak 10.4 % low. The model does not count chatter of the comparator as the envelope crosses the threshold. Its detector fall is first order, so for strong pulses it is only as good as that law, and the -20 dBm burst record (doc/runs.rst) is the transistor reference there.
+The model's carrier runs use a relative tolerance of 1e-4 to keep the model bench near 10 CPU minutes a corner. Against the ocvs bench's 1e-5 this reads the detector's output low: 0.774 against 0.877 mV/nW at tt, and 0.535 mV/nW at -58 dBm against 0.725 at -60 dBm at ff_hot, so the model's sensitivity errs on the pessimistic side. The transistor symbol is a zero (a 10 us pulse) to keep the bench short. Its peak stands for a one's: in a trial run at tt outside the records, on the circuit of commit 8bd3bad, a 40 us one-symbol peaked at 7.800 mV against the zero's 7.801 mV. In the model record of that commit the staircase's weak step still moved 0.6 % (tt) to 2.0 % (ss_cold, at the bench's 2 % settling limit) between its last two half-microsecond windows (not read again on the present circuit), so the fitted S at ss_cold reads up to about 2 % low. At ff_hot the detector's output per power rises from -58 to -46 dBm before it falls, which the square-root law cannot follow, so the model reads that corner's peak 10.4 % low. The model does not count chatter of the comparator as the envelope crosses the threshold. Its detector fall is first order, so for strong pulses it is only as good as that law, and the -20 dBm burst record (doc/runs.rst) is the transistor reference there.
 
 At ff_hot the weak side of the servo raises the threshold by 2.32 mV over a packet of 32 ones, far past the plan's budget of 0.3 mV. The same budget is missed by 0.20 mV at tt and 0.64 mV at fs_cold. It is listed in signoff/pending.
 
